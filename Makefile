@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile    dufay-thermo build, conversion and checks
+# ------------------------------------------------------------------------------
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON          ?= python3
+
+.PHONY: all netlists convert check clean
+
+all: cosim netlists
+
+include Makefile.cosim
+
+# ==============================================================================
+# Generated netlists
+# ==============================================================================
+# The committed netlists must equal what their scripts type out.
+
+netlists: build/netlists/cap_dac.spice build/netlists/pnp_sensor.spice
+	cmp build/netlists/cap_dac.spice spice/cap_dac.spice
+	cmp build/netlists/pnp_sensor.spice spice/pnp_sensor.spice
+
+build/netlists/cap_dac.spice: scripts/gen_cap_dac.py
+	mkdir -p $(@D)
+	$(PYTHON) $< $@
+
+build/netlists/pnp_sensor.spice: scripts/gen_pnp_sensor.py
+	mkdir -p $(@D)
+	$(PYTHON) $< $@
+
+# ==============================================================================
+# Main job and checks
+# ==============================================================================
+
+convert: all
+	signoff sim signoff/sensor.toml sensor_convert --corner tt | tee build/convert.log
+	@grep -E '^(vbe_v|code) ' build/convert.log
+
+check: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

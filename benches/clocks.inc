@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* clocks.inc    bench clocks clk and clk1 with real edges
+* ------------------------------------------------------------------------------
+* The deck sets clk1_delay. Both clocks come from 1 ns edges through 500 Ohm,
+* the drive of a small clock buffer.
+
+.param tclk = 6.25u
+.param thigh = 100n
+.param tedge = 1n
+.param rclk = 500
+
+vclk  clk_src  0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {thigh - tedge} {tclk})
+rclk  clk_src  clk {rclk}
+vclk1 clk1_src 0 pulse(0 {vdd} {tclk/2 + clk1_delay} {tedge} {tedge} {thigh - tedge} {tclk})
+rclk1 clk1_src clk1 {rclk}

@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------------------
+* convert.inc    whole-circuit conversion fixture
+* ------------------------------------------------------------------------------
+* The deck sets tm, vin_frac and clk1_delay. The trim pins hold word 27.
+
+.include ../spice/thermo_top.spice
+.include ../spice/sar_logic.inc
+.include clocks.inc
+
+.param trim_word = 27
+.param rpin = 1k
+
+* supply and reference pins
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 1
+vref_src vref_in 0 {vref}
+rref vref_in vref 100
+
+* tester pins
+vforce_src vforce_in 0 {vin_frac * vref}
+rforce vforce_in vforce 1k
+vtm tm_in 0 {tm * vdd}
+rtm tm_in tm {rpin}
+
+* trim word
+vtrim0 trim0_in 0 {vdd * (floor(trim_word / 1) - 2 * floor(trim_word / 2))}
+vtrim1 trim1_in 0 {vdd * (floor(trim_word / 2) - 2 * floor(trim_word / 4))}
+vtrim2 trim2_in 0 {vdd * (floor(trim_word / 4) - 2 * floor(trim_word / 8))}
+vtrim3 trim3_in 0 {vdd * (floor(trim_word / 8) - 2 * floor(trim_word / 16))}
+vtrim4 trim4_in 0 {vdd * (floor(trim_word / 16) - 2 * floor(trim_word / 32))}
+vtrim5 trim5_in 0 {vdd * (floor(trim_word / 32) - 2 * floor(trim_word / 64))}
+rtrim0 trim0_in trim0 {rpin}
+rtrim1 trim1_in trim1 {rpin}
+rtrim2 trim2_in trim2 {rpin}
+rtrim3 trim3_in trim3 {rpin}
+rtrim4 trim4_in trim4 {rpin}
+rtrim5 trim5_in trim5 {rpin}
+
+* reset, released before the first falling clock edge
+vreset reset_in 0 pwl(0 0 2u 0 2.001u {vdd})
+rreset reset_in rst_n {rpin}
+
+* analog core and conversion control
+xdut vdd 0 vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5 clk clk1 sample
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp thermo_top
+xlogic vdd 0 clk rst_n cmp sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done sar_logic

@@ -1,0 +1,16 @@
+#!/bin/sh
+# ------------------------------------------------------------------------------
+# run.sh    builds and runs the sar_control testbench
+# ------------------------------------------------------------------------------
+set -e
+
+build=build/sar_sim
+rm -rf "$build"
+mkdir -p "$build"
+
+verilator --cc --exe --build -j 1 -Wall \
+    --Mdir "$build" --top-module sar_control -o sar_sim \
+    rtl/sar_control.sv benches/sar_sim/sar_sim.cpp > "$build/verilator.log" 2>&1 \
+    || { cat "$build/verilator.log"; exit 1; }
+
+"$build/sar_sim"
