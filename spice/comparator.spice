@@ -1,0 +1,97 @@
+* ------------------------------------------------------------------------------
+* comparator.spice    charge-steering preamplifier latch comparator
+* ------------------------------------------------------------------------------
+* The preamplifier follows "A 1.2V High-speed Low-power Preamplifier Latch based
+* Comparator" (Proposed design). Its latch tail is a switch to vss rather than
+* a capacitor, so that the latch outputs reach the rails.
+
+.subckt comparator vdd vss clk clk1 inp inn out
+
+* ==============================================================================
+* Clock inverter
+* ==============================================================================
+
+* minimum inverter, drives only the reset of node A
+xmpck clkb clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnck clkb clk  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ==============================================================================
+* Preamplifier
+* ==============================================================================
+
+* precharge, small because X and Y have the whole low phase to recover
+xmp1  x    clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmp2  y    clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* input pair, long for matching and wide to stay near weak inversion
+xmn1  x    inp  s   vss sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2  y    inn  s   vss sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tail switch, a few hundred Ohm against CT
+xmn3  s    clk  a   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset of node A, empties CT within the low phase
+xmn4  a    clkb vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CT sets the charge of one evaluation and so the noise (80 fF)
+xct   a    vdd  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+
+* X and Y loads, 25 fF each, so that X and Y drop about 0.5 V and the gain is
+* about 11 at typical
+xcx   x    vss  sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcy   y    vss  sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* ==============================================================================
+* Latch
+* ==============================================================================
+
+* tail switch and input pair, sized for a decision well under 1 ns
+xmn9  t    clk1 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5  p    x    t   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6  q    y    t   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled inverters, minimum width for low load on la and lb
+xmn7  la   lb   p   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn8  lb   la   q   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp7  la   lb   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8  lb   la   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset while clk1 is low, inner nodes too to clear any memory
+xmp3  la   clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmp4  lb   clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmp5  p    clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmp6  q    clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ==============================================================================
+* Buffers
+* ==============================================================================
+
+* The SR latch would load la and lb unequally, depending on the state that it
+* holds, and shift the latch threshold towards the last decision. Buffers give
+* the latch the same small load on both sides.
+xmpia ia   la   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnia ia   la   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpib ib   lb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnib ib   lb   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* second stage, sized like a unit logic inverter
+xmpra ra   ia   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnra ra   ia   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xmprb rb   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnrb rb   ib   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* ==============================================================================
+* SR latch
+* ==============================================================================
+
+* NAND pair sized like unit logic gates. rb falls when inp is above inn and
+* sets out.
+xmpa1 out  rb   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpa2 out  outb vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna1 out  rb   na  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xmna2 na   outb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xmpb1 outb ra   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb2 outb out  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb1 outb ra   nb  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xmnb2 nb   out  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+.ends comparator
