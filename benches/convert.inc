@@ -10,6 +10,10 @@
 .param trim_word = 27
 .param rpin = 1k
 
+* The default reltol of 1e-3 leaves about 1 mV, one LSB, of error on the top
+* plate at VREF, so decisions near a code edge followed the time step.
+.option reltol=1e-4 trtol=1
+
 * supply and reference pins
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
