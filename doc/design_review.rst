@@ -1,0 +1,120 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    review findings and what covers them
+.. ------------------------------------------------------------------------------
+
+==========================
+dufay-thermo design review
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand from the SKY130 model cards, and
+each finding below carries a case that failed. The plan was then changed, and
+no limit was eased. The table gives each finding, its fix and the test or run
+that now covers it. A finding whose part is not built yet names its key in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the top plate on inp, a controller that keeps the bit on a high
+       cmp converts 0.25 VREF to 1023 and 0.75 VREF to 0, and a logic bench
+       with a textbook comparator model passes anyway.
+     - serious
+     - The top plate drives inn and VREF drives inp, so a high cmp means that
+       the trial code lies below vin and the bit is kept. The logic bench
+       models cmp as vin above code x VLSB.
+     - adc_testmode at 0.25, 0.5 and 0.75 of VREF at every corner, sar_sim
+       over 1024 codes, sar_cosim_check
+   * - R2
+     - The error allocation summed to more than 2.5 C, and a single noisy trim
+       reading is frozen into the trim word.
+     - serious
+     - pnp_05v5_W3p40L3p40 at -1.79 mV/C, trim reading as the mean of 16
+       conversions refined by stepping the word, CT of 60 fF or more, budget
+       restated as bounded terms plus 3 sigma of noise (2.15 C).
+     - model_trim, not built (pending: sensor:spec:temperature_error); CT is
+       80 fF in the comparator
+   * - R3
+     - At ss, 1.7 V and 0 C a minimum PMOS passing 1.0 V leaves the 5.75 pF
+       MSB unsettled after 6.15 us.
+     - moderate
+     - Every switch to VREF and the top-plate reset are pfet_01v8_lvt, sized
+       with the bit weight.
+     - sensor_convert prints msb_settle_lsb and top_settle_lsb at every
+       corner
+   * - R4
+     - pnp_05v5_W0p68L0p68 at word 63, ss and 0 C leaves too little headroom
+       for the mirror.
+     - moderate
+     - pnp_sensor uses pnp_05v5_W3p40L3p40.
+     - trim_range prints vbe63 at every corner
+   * - R5
+     - settle_us counted from the ramp start is large and counted from its
+       end is negative; a fixed 1 mV input gives comp_delay no edge to time.
+     - moderate
+     - settle_us counts from the end of the ramp and is 0 inside the band.
+       comp_delay alternates the sign of its input every period.
+     - ref_startup at ramp_us of 1 and 1000, comp_delay
+   * - R6
+     - A conversion begun before TM fell still converts VFORCE, and an
+       unclamped trim word wraps to the wrong end.
+     - moderate
+     - The first done after a change of TM or of the word is discarded, the
+       word is clamped to 0 to 63 with an out-of-range flag, and implausible
+       codes are rejected.
+     - trim procedure not built (pending: trim_targets)
+   * - R7
+     - A trim slope taken from the card's nf overcorrects a part that is
+       9 LSB off by up to 0.8 LSB.
+     - moderate
+     - The slope is the device's own, from trim_range at typical, stored with
+       the map.
+     - trim procedure not built (pending: trim_targets); trim_range prints
+       vbe0 and vbe63
+   * - R8
+     - Planted faults rerun their row at every corner, which pushes the run
+       past its CPU budget.
+     - moderate
+     - Circuit faults aim at short benches, and a whole-circuit transient stays
+       under 2 minutes.
+     - bench wall times in the README's table of results
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification, with no simulation,
+raised the case below. It was then run on the schematic, and the table gives
+what was found and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A reference whose start-up leg never fires stays in its zero-current
+       state, whose leakage current is already within 2% of its own final
+       value, so settle_us reads 0, the best score.
+     - serious
+     - ref_startup first solves the conducting state at the same corner and
+       supply (an operating point from a conducting first guess), and settles
+       against that current. A run that never enters the band, or an operating
+       point that finds no conducting state, prints the whole 60 us window
+       after the ramp, which fails the row.
+     - ref_startup at ramp_us of 1 and 1000 at every corner; the planted
+       fault startup_leg_open, which ties the start-up gate to vss, prints
+       60 us at typical
