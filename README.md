@@ -43,7 +43,8 @@ spice/thermo_top.spice wires the five analog cells.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/sensor.toml` in the
-CI run of 2026-12-25 (`.ci/run` on a clean clone, signoff 1.6c, ngspice-45).
+run of `.ci/run` on a clean clone of 2026-12-25 (signoff 1.6c, ngspice-45),
+which ended in SIGNOFF OPEN and so is not a sign-off.
 Every transistor figure is from the schematic with estimated wire loads. No
 block is drawn yet, so no figure is from an extracted layout. The model and
 the OpenROAD flow of the SAR control are not built yet, so their rows are not
@@ -73,15 +74,21 @@ measured and stand in signoff/pending.
 | Worst hold slack of the routed SAR control at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the routed SAR control | at most 0 |  |  |  |  |  | not measured |
 
-The wall times of that run are given below. A whole-circuit transient runs one
-16-period frame of 100 us with reltol=1e-4.
+The wall times of that run are given below, with benches running side by side
+on 8 cores. A whole-circuit transient runs one 16-period frame with
+reltol=1e-4, and the design limit for it is 2 minutes.
 
 | Run | Wall time |
 |---|---|
-| whole `.ci/run` | CI_TOTAL |
-| `signoff run`, all checks and faults | RUN_TOTAL |
-| longest bench run, one whole-circuit conversion (LONGEST_NAME) | LONGEST |
-| one comp_offset sample | OFFSET_SAMPLE |
+| whole `.ci/run` | 3 min 37 s |
+| `signoff run`, spec check (8 cores) | 152 s |
+| `signoff run`, three planted faults | 56 s |
+| longest bench run, one whole-circuit conversion (adc_testmode, ss_cold, vin_frac 0.75) | 76 s |
+| one comp_offset sample, longest of 30 | 5 s |
+
+Three planted faults in tests/faults, each a patch applied to a copy, turned a
+passing row into a failing one in that run: trim_legs_swapped (trim_step),
+startup_leg_open (reference_startup) and keep_rule_inverted (logic_bench).
 
 sar_cosim_check, a two-frame check of the cosimulated control against an ideal
 comparator, is a design-time bench. No row uses it, so `signoff run` does not
