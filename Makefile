@@ -20,11 +20,11 @@ netlists: build/netlists/cap_dac.spice build/netlists/pnp_sensor.spice
 	cmp build/netlists/cap_dac.spice spice/cap_dac.spice
 	cmp build/netlists/pnp_sensor.spice spice/pnp_sensor.spice
 
-build/netlists/cap_dac.spice: scripts/gen_cap_dac.py
+build/netlists/cap_dac.spice: scripts/gen_cap_dac.py scripts/spice_lines.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-build/netlists/pnp_sensor.spice: scripts/gen_pnp_sensor.py
+build/netlists/pnp_sensor.spice: scripts/gen_pnp_sensor.py scripts/spice_lines.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
 

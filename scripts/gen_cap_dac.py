@@ -11,6 +11,8 @@ Run from the project root: python3 scripts/gen_cap_dac.py
 import pathlib
 import sys
 
+from spice_lines import annotate, mos
+
 BITS = 10
 
 # unit capacitor, 2 fF/um2 x (w + 0.15)(l + 0.15) = 11.0 fF
@@ -20,20 +22,6 @@ UNIT_L = 2.2
 # estimated wire loads
 TOP_WIRE_FF = 150
 BOTTOM_WIRE_FF_PER_UNIT = 0.5
-
-DIFFUSION = 0.29
-
-
-def mos(name, drain, gate, source, body, model, w, l, note=""):
-    area = round(w * DIFFUSION, 4)
-    perimeter = round(2 * (w + DIFFUSION), 4)
-    line = (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
-            f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-    return annotate(line, note)
-
-
-def annotate(line, note):
-    return f"{line:<104}; {note}" if note else line
 
 
 def switch_widths(bit):

@@ -10,6 +10,8 @@ Run from the project root: python3 scripts/gen_pnp_sensor.py [OUTPUT]
 import pathlib
 import sys
 
+import spice_lines
+
 BASE_UNITS = 63
 LEGS = 6
 
@@ -21,15 +23,12 @@ SWITCH_W, SWITCH_L = 0.42, 0.15
 # trim pin inverter
 INV_P_W, INV_N_W, INV_L = 0.84, 0.42, 0.5
 
-DIFFUSION = 0.29
+# column of the device notes
+COLUMN = 112
 
 
-def mos(name, drain, gate, source, body, model, w, l, note):
-    area = round(w * DIFFUSION, 4)
-    perimeter = round(2 * (w + DIFFUSION), 4)
-    line = (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
-            f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-    return f"{line:<112}; {note}"
+def mos(*fields):
+    return spice_lines.mos(*fields, column=COLUMN)
 
 
 def unit(tag, switch_gate):
@@ -95,8 +94,8 @@ def netlist():
         "* Sensing transistor",
         "* " + "=" * 78,
         "* Base and collector at vss, so the PNP is a diode from vbe.",
-        f"{'xpnp vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40':<112}; "
-        "large emitter, low series resistance",
+        spice_lines.annotate("xpnp vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40",
+                             "large emitter, low series resistance", COLUMN),
         ".ends pnp_sensor",
     ]
     return "\n".join(lines) + "\n"
