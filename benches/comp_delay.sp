@@ -7,15 +7,7 @@ comp_delay comparator decision delay at 1 mV behind the DAC top plate
 .param vstep      = 1m
 .param rsource    = 1k
 
-.include $ROOT/spice/comparator.spice
-.include $ROOT/benches/clocks.inc
-
-* ==============================================================================
-* Supplies
-* ==============================================================================
-
-vdda vdda 0 {vdd}
-vddl vddl 0 {vdd}
+.include $ROOT/benches/comp_fixture.inc
 
 * ==============================================================================
 * Inputs
@@ -28,37 +20,11 @@ rref vref_src inp {rsource}
 vtop top_src 0 pulse({vref - vstep} {vref + vstep} {tclk} 10n 10n {tclk - 10n} {2*tclk})
 rtop top_src inn {rsource}
 
-* top-plate capacitance of the DAC, 8 x 1.44 pF = 11.5 pF
-xctop1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop4 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop5 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop6 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop7 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop8 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-
-* The VREF pin carries the same capacitance through the DAC's reference
-* switches and its decoupling. The preamplifier's kickback then settles alike on
-* both inputs. With 1.44 pF on inp alone the offset moves by about 1 mV.
-xcref1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref2 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref3 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref4 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref5 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref6 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref7 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref8 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-
 * ==============================================================================
-* Comparator and its load
+* Comparator
 * ==============================================================================
 
 xdut vdda 0 clk clk1 inp inn out comparator
-
-* flip-flop input of the SAR control
-xloadp outn out vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadn outn out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * ==============================================================================
 * Measurements
@@ -96,9 +62,6 @@ xloadn outn out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.8
 .meas tran delay_rise_ns param='max(max(d3, d5), d7)*1e9'
 .meas tran delay_ns param='max(delay_fall_ns, delay_rise_ns)'
 
-* The default tolerances let the latch settle the wrong way in one step at
-* this step size, so they are tightened.
-.option reltol=1e-4 trtol=1
 .tran 1n {7.5*tclk} 0 5n
 
 

@@ -20,15 +20,7 @@ comp_noise comparator input-referred noise, an estimate from .noise
 .param vx_op      = 0
 .param vy_op      = 0
 
-.include $ROOT/spice/comparator.spice
-.include $ROOT/benches/clocks.inc
-
-* ==============================================================================
-* Supplies
-* ==============================================================================
-
-vdda vdda 0 {vdd}
-vddl vddl 0 {vdd}
+.include $ROOT/benches/comp_fixture.inc
 
 * ==============================================================================
 * Inputs
@@ -42,37 +34,11 @@ vnoise inp inp_dut dc 0 ac 1
 vtop top_src 0 {vref - vdiff}
 rtop top_src inn {rsource} noisy=0
 
-* top-plate capacitance of the DAC, 8 x 1.44 pF = 11.5 pF
-xctop1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop4 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop5 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop6 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop7 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xctop8 inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-
-* The VREF pin carries the same capacitance through the DAC's reference
-* switches and its decoupling. The preamplifier's kickback then settles alike on
-* both inputs. With 1.44 pF on inp alone the offset moves by about 1 mV.
-xcref1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref2 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref3 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref4 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref5 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref6 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref7 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcref8 inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-
 * ==============================================================================
-* Comparator and its load
+* Comparator
 * ==============================================================================
 
 xdut vdda 0 clk clk1 inp_dut inn out comparator
-
-* flip-flop input of the SAR control
-xloadp outn out vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadn outn out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * ==============================================================================
 * Evaluation bias
@@ -89,8 +55,6 @@ vx x_bias 0 {vx_op}
 rx x_bias xdut.x {rbias * 1e4} noisy=0
 vy y_bias 0 {vy_op}
 ry y_bias xdut.y {rbias * 1e4} noisy=0
-
-.option reltol=1e-4 trtol=1
 
 .control
 * dynamic gain at clk1 from two decisions at -1 and +1 mV
