@@ -3,9 +3,7 @@ dufay-thermo reference start-up after a supply ramp
 * ref_startup.sp    reference and sensor settling from 0 V
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/reference.spice
-.include $ROOT/spice/pnp_sensor.spice
-.include $ROOT/spice/input_mux.spice
+.include $ROOT/benches/sensor_fixture.inc
 
 .param ramp_us = 1
 .param window_us = 60
@@ -41,35 +39,6 @@ rtrim2 0        trim2 {rtrim}
 rtrim3 host_src trim3 {rtrim}
 rtrim4 host_src trim4 {rtrim}
 rtrim5 0        trim5 {rtrim}
-
-* ==============================================================================
-* Reference, sensor and its load
-* ==============================================================================
-* The mux in sensor mode and the DAC's sampling capacitance (11.5 pF of MIM)
-* load vbe.
-
-xreference vdd 0 pbias pcas reference
-xsensor    vdd 0 pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
-xmux       vdd 0 tm vbe vforce_pin vin input_mux
-rtm        tm 0 1k
-vforce     vforce_src 0 {vforce}
-rforce     vforce_src vforce_pin 1k
-xcdac1     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac2     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac3     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac4     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac5     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac6     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac7     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac8     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-
-* Nodeset puts the loop in its conducting state for the op. The transient's
-* own operating point is at 0 V, where the state is unique.
-.nodeset v(xreference.ngate)=0.5
-
-* Floating nodes of the off legs and the 11.5 pF on vbe leave the default
-* tolerances with a slow false creep of the PNP current, so they are tightened.
-.option reltol=1e-5 abstol=1e-14
 
 .control
 save time v(vdd) i(vsupply) v(ramp_level) v(window_level) v(pcas) v(xreference.ngate) v(xreference.su)

@@ -3,9 +3,7 @@ dufay-thermo trim range of the PNP bias current
 * trim_range.sp    reference and sensor over all 64 trim words
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/reference.spice
-.include $ROOT/spice/pnp_sensor.spice
-.include $ROOT/spice/input_mux.spice
+.include $ROOT/benches/sensor_fixture.inc
 
 .param rsupply = 10
 .param rtrim   = 1k
@@ -38,34 +36,6 @@ rtrim2 trim2_src trim2 {rtrim}
 rtrim3 trim3_src trim3 {rtrim}
 rtrim4 trim4_src trim4 {rtrim}
 rtrim5 trim5_src trim5 {rtrim}
-
-* ==============================================================================
-* Reference, sensor and its load
-* ==============================================================================
-* The mux in sensor mode and the DAC's sampling capacitance (11.5 pF of MIM)
-* load vbe.
-
-xreference vdd 0 pbias pcas reference
-xsensor    vdd 0 pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
-xmux       vdd 0 tm vbe vforce_pin vin input_mux
-rtm        tm 0 1k
-vforce     vforce_src 0 {vforce}
-rforce     vforce_src vforce_pin 1k
-xcdac1     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac2     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac3     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac4     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac5     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac6     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac7     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-xcdac8     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
-
-* conducting state as the first guess
-.nodeset v(xreference.ngate)=0.5
-
-* The off-leg sources float on leakage, so loose tolerances leave errors of
-* a unit's size at some words.
-.option reltol=1e-5 abstol=1e-14
 
 .control
 save v(vbe) @q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]

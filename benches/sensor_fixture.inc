@@ -1,0 +1,40 @@
+* ------------------------------------------------------------------------------
+* sensor_fixture.inc    reference and sensor with the converter's load
+* ------------------------------------------------------------------------------
+* The deck supplies vdd, drives the trim pins and sets vforce, the level of the
+* idle force pad.
+
+.include $ROOT/spice/reference.spice
+.include $ROOT/spice/pnp_sensor.spice
+.include $ROOT/spice/input_mux.spice
+
+* ==============================================================================
+* Reference, sensor and its load
+* ==============================================================================
+* The mux in sensor mode and the DAC's sampling capacitance (11.5 pF of MIM)
+* load vbe.
+
+xreference vdd 0 pbias pcas reference
+xsensor    vdd 0 pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
+xmux       vdd 0 tm vbe vforce_pin vin input_mux
+rtm        tm 0 1k
+vforce     vforce_src 0 {vforce}
+rforce     vforce_src vforce_pin 1k
+xcdac1     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+xcdac2     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+xcdac3     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+xcdac4     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+xcdac5     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+xcdac6     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+xcdac7     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+xcdac8     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+
+* A first guess in the conducting state. An operating point at the final
+* supply then solves that state, and a transient from 0 V, where the state is
+* unique, is not affected.
+.nodeset v(xreference.ngate)=0.5
+
+* The source nodes of the off trim legs float on leakage. With the default
+* tolerances they left errors of a unit's size at some words and a slow false
+* creep of the PNP current after a ramp, so the tolerances are tightened.
+.option reltol=1e-5 abstol=1e-14
