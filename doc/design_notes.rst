@@ -7,7 +7,9 @@ dufay-thermo design notes
 =========================
 
 Each note below records a failure met while the first circuit was built, its
-cause and its fix. Figures are from the schematic.
+cause and its fix. Every figure is from the schematic, in a run of
+`signoff sim signoff/sensor.toml` made during design on the bench that the note
+names, at the tt corner unless the note names another.
 
 1 Comparator
 ============
@@ -123,7 +125,8 @@ trim_range runs with reltol=1e-5 and abstol=1e-14.
 -----------------------------------------------
 With the default tolerances, the floating off-leg nodes and the 11.5 pF on vbe
 gave a slow drift of the PNP current in ref_startup that never settled into the
-2% band. The deck runs with the same tighter tolerances as trim_range.
+2% band. The deck runs with the same tighter tolerances as trim_range, which both take
+from their shared fixture.
 
 4.4 A reference that never starts scored 0 us
 ---------------------------------------------
@@ -135,3 +138,10 @@ window after the ramp when the band is never entered. With the start-up gate
 tied to vss (the planted fault startup_leg_open), the deck printed 60 us for
 both ramps at typical (signoff sim ref_startup at tt on a patched copy,
 schematic), and `signoff run` catches that fault.
+
+4.5 Generated sensor netlist ignored its target
+-----------------------------------------------
+The first gen_pnp_sensor.py always wrote spice/pnp_sensor.spice, so the build
+step that types the netlist into build/ and compares it with the committed one
+overwrote the committed file and then found nothing to compare. The script now
+takes its target as an argument, as gen_cap_dac.py does.
