@@ -56,9 +56,9 @@ measured and stand in signoff/pending.
 | Normal-mode conversion of the sensor VBE at typical, code against the sampled VBE (transistors) | at most 3 | 1.5976 | LSB | tt | 1.5976 | 1.5976 | met on the schematic |
 | Normal-mode conversion of the sensor VBE at 0 C and 70 C, every corner (transistors) | at most 3 | 1.8062 | LSB | ss_cold temp=70 | 0.98893 | 1.8062 | met on the schematic |
 | Analog supply current converting 10 kS/s at typical (transistors) | at most 25 | 4.4883 | uA | tt | 4.4883 | 4.4883 | met on the schematic |
-| Comparator delay from clk1 to the held decision at 1 mV differential, slow corner at 0 C and 70 C (extracted once drawn) | at most 4 | 0.5017 | ns | ss_cold temp=70 | 0.48816 | 0.5017 | met on the schematic |
-| Comparator offset sigma before offset correction (schematic, mismatch) | at most 12 | 2.7272 | mV | tt, sigma of 30 samples | 2.7272 | 2.7272 | met on the schematic |
-| Comparator input-referred noise, an estimate from .noise (schematic) | at most 0.5 | 0.3542 | mV | ff_hot | 0.28047 | 0.3542 | met on the schematic (stretch) |
+| Comparator delay from clk1 to the held decision at 1 mV differential, slow corner at 0 C and 70 C (extracted once drawn) | at most 4 | 0.50171 | ns | ss_cold temp=70 | 0.48816 | 0.50171 | met on the schematic |
+| Comparator offset sigma before offset correction (schematic, mismatch) | at most 12 | 2.7394 | mV | tt, sigma of 30 samples | 2.7394 | 2.7394 | met on the schematic |
+| Comparator input-referred noise, an estimate from .noise (schematic) | at most 0.5 | 0.35422 | mV | ff_hot | 0.28046 | 0.35422 | met on the schematic (stretch) |
 | Bias current at trim word 0 over the current at the default word 27 (transistors) | at most 0.72 | 0.70451 |  | ff_hot | 0.70007 | 0.70451 | met on the schematic |
 | Bias current at trim word 63 over the current at the default word 27 (transistors) | at least 1.38 | 1.394 |  | ff_hot | 1.394 | 1.3999 | met on the schematic |
 | Largest current step between adjacent trim words, in percent of the default current (transistors) | at most 2 | 1.1108 | % | ss_cold | 1.0944 | 1.1108 | met on the schematic |
@@ -80,10 +80,10 @@ reltol=1e-4, and the design limit for it is 2 minutes.
 
 | Run | Wall time |
 |---|---|
-| whole `.ci/run` | 3 min 37 s |
-| `signoff run`, spec check (8 cores) | 152 s |
-| `signoff run`, three planted faults | 56 s |
-| longest bench run, one whole-circuit conversion (adc_testmode, ss_cold, vin_frac 0.75) | 76 s |
+| whole `.ci/run` | 3 min 14 s |
+| `signoff run`, spec check (8 cores) | 127 s |
+| `signoff run`, three planted faults | 58 s |
+| longest bench run, one whole-circuit conversion (sensor_convert, ss_cold, 0 C) | 56 s |
 | one comp_offset sample, longest of 30 | 5 s |
 
 Three planted faults in tests/faults, each a patch applied to a copy, turned a
