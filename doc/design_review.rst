@@ -118,3 +118,64 @@ what was found and what covers it now.
      - ref_startup at ramp_us of 1 and 1000 at every corner; the planted
        fault startup_leg_open, which ties the start-up gate to vss, prints
        60 us at typical
+
+3 Review of the model, trim, layout and flow plan
+=================================================
+
+The plan of the comparator layout, the model, the trim procedure and the logic
+flow was reviewed after the first circuit had landed, by reading and by hand
+calculation against the landed netlists. Each finding below carries a case
+that failed, and the plan was changed. No limit was eased. The model, the trim
+procedure and the flow are not built yet, so each finding names the key of
+signoff/pending under which its part stands until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A circuit fault in the reference or the sensor current moves the
+       model's fit and the whole-circuit conversion alike, and a one-point
+       trim removes any pure current scaling, so neither model row can catch
+       it.
+     - serious
+     - The model-moving fault is a slip that the trim cannot absorb (caught
+       by an own row that runs model_trim at typical without mismatch), or a
+       slip in the DAC's bit weights, which the model does not refit (caught
+       by model_agreement).
+     - not built (pending: fault_model_circuit)
+   * - R10
+     - The model added the comparator offset with the wrong sign and took it
+       from a bench with equal loads on both inputs, so a perfect VBE model
+       already printed 2.0 LSB against transistors at ss_cold and 70 C.
+     - serious
+     - The model enters minus Vos over the top-plate attenuation, with Vos
+       from a search in the converter's own input network, and compares
+       noiseless codes.
+     - not built (pending: model, sensor:spec:model_agreement)
+   * - R11
+     - The model's VBE had no supply argument, so the readouts at 1.7, 1.8
+       and 1.9 V were one curve and the supply term printed 0.
+     - serious
+     - The trim runs at 1.8 V, and model_trim makes the sensor's DC runs at
+       each supply and reads out each with its own VBE.
+     - not built (pending: model, sensor:spec:temperature_error)
+   * - R12
+     - Stepping from word 63 went to 64, which six pins read as word 0, and
+       the part kept a word about 10 C off or never ended.
+     - moderate
+     - Every stepped word is clamped to 0 to 63. Stepping stops at either end
+       and flags the part only if its mean is still more than half a step
+       from the target.
+     - not built (pending: trim_targets)
+   * - R13
+     - Keeping the first word past the target leaves up to a full step
+       (0.23 C) against the budget's half step.
+     - moderate
+     - Of the two words whose means straddle the target, the nearer is kept.
+     - not built (pending: trim_targets)
