@@ -23,9 +23,23 @@ xmnck clkb clk  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xmp1  x    clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmp2  y    clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* input pair, long for matching and wide to stay near weak inversion
-xmn1  x    inp  s   vss sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2  y    inn  s   vss sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, long for matching and wide to stay near weak inversion; four
+* fingers each in a common-centroid quad, every finger between two shared
+* diffusions
+xmn1a x    inp  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn1b x    inp  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn1c x    inp  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn1d x    inp  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn2a y    inn  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn2b y    inn  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn2c y    inn  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn2d y    inn  s   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.29 as=0.29 pd=2.29 ps=2.29
+
+* end dummies of the quad, off and shorted across x or y
+xmdx1 x    vss  x   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdx2 x    vss  x   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdy1 y    vss  y   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdy2 y    vss  y   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * tail switch, a few hundred Ohm against CT
 xmn3  s    clk  a   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
