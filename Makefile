@@ -5,9 +5,9 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON          ?= python3
 
-.PHONY: all netlists convert check clean
+.PHONY: all netlists layout layout-png convert check clean
 
-all: cosim netlists
+all: cosim netlists layout
 
 include Makefile.cosim
 
@@ -27,6 +27,24 @@ build/netlists/cap_dac.spice: scripts/gen_cap_dac.py scripts/spice_lines.py
 build/netlists/pnp_sensor.spice: scripts/gen_pnp_sensor.py scripts/spice_lines.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
+
+# ==============================================================================
+# Comparator layout
+# ==============================================================================
+
+LAYOUT_GDS := build/layout/comparator.gds
+LAYER_PROPS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/comparator.py
+	mkdir -p $(@D)
+	$(PYTHON) $< $@
+
+# The picture in doc/ is committed, the GDS never is.
+layout-png: $(LAYOUT_GDS) layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$(LAYOUT_GDS) \
+	  -rd png=doc/comparator_layout.png -rd lyp=$(LAYER_PROPS)
 
 # ==============================================================================
 # Main job and checks
