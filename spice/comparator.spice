@@ -11,8 +11,10 @@
 * Clock inverter
 * ==============================================================================
 
-* minimum inverter, drives only the reset of node A
-xmpck clkb clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* minimum inverter, drives only the reset of node A; the PMOS is drawn as two
+* halves at the ends of the latch PMOS row
+xmpcka clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpckb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnck clkb clk  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ==============================================================================
