@@ -251,12 +251,14 @@ def mirror(devices):
 
 QUAD_W = 2.0    # four fingers of 2/0.5 give the 8/0.5 of each pair device
 QUAD_L = 0.5
+QUAD_LIFT = 1.2    # keeps the x and y tracks clear of the CX and CY bottom plates
 
 quad_length = 6 * QUAD_L + 7 * SD
 quad_x0 = -quad_length / 2
 y = 0.0
 rail_q1 = y + 0.3
-gate_q1 = {"inn": rail_q1 + 0.55, "inp": rail_q1 + 0.55 + PITCH, "vss": rail_q1}
+gate_q1 = {"inn": rail_q1 + 0.55 + QUAD_LIFT, "inp": rail_q1 + 0.55 + QUAD_LIFT + PITCH,
+           "vss": rail_q1}
 edge_q1 = gate_q1["inp"] + PAD + 0.1 + QUAD_W
 middle = {net: edge_q1 + 0.45 + k * PITCH
           for k, net in enumerate(["x1", "y1", "s", "x2", "y2"])}
@@ -301,16 +303,20 @@ latch_n = [(-2.2, 1.0, 0.15, "la", "lb",   "p"),     # MN7, small load on la
 y, _ = row("n", y, True, latch_n, [("p", "q"), "t", ("la", "lb")],
            [("x", "y"), "clk1", "shield", "la", "lb", "shield"], "vss")
 
-# latch PMOS, resets and precharge: MP1 MP5 MP3 MP7 | MP8 MP4 MP6 MP2, and
-# the PMOS of the clock inverter at the right end
-latch_p = [(-0.55, 1.0, 0.15, "vdd", "lb",   "la"),    # MP7, small load on la
-           (-1.65, 0.5, 0.15, "vdd", "clk1", "la"),    # MP3, resets in the low phase
-           (-2.75, 0.5, 0.15, "vdd", "clk1", "p"),     # MP5
-           (-3.85, 0.5, 0.15, "vdd", "clk",  "x")]     # MP1, X has the low phase
-latch_p += mirror(latch_p) + [(4.95, 0.84, 0.15, "clkb", "clk", "vdd")]
+# latch PMOS, resets and precharge: MPCK MP1 MP5 MP3 MP7 | MP8 MP4 MP6 MP2 MPCK.
+# The clock inverter's PMOS is split in two halves at the ends, so that its
+# clkb and vdd strips cross the A-side and B-side tracks alike.
+latch_p = [(-0.55, 1.0,  0.15, "vdd", "lb",   "la"),    # MP7, small load on la
+           (-1.65, 0.5,  0.15, "vdd", "clk1", "la"),    # MP3, resets in the low phase
+           (-2.75, 0.5,  0.15, "vdd", "clk1", "p"),     # MP5
+           (-3.85, 0.5,  0.15, "vdd", "clk",  "x"),     # MP1, X has the low phase
+           (-4.95, 0.42, 0.15, "vdd", "clk",  "clkb")]  # MPCK half
+latch_p += mirror(latch_p)
 well_bottom = y - 0.1
+# lb lies nearer the rail above here and la in the NMOS row, which evens out
+# their coupling to vdd
 y, _ = row("p", y, True, latch_p, [("la", "lb"), ("p", "q"), ("x", "y"), "clkb"],
-           ["clk1", "clk", "shield", "la", "lb", "shield"], "vdd")
+           ["clk1", "clk", "shield", "lb", "la", "shield"], "vdd")
 
 # buffer PMOS and NAND PMOS; the NMOS row above shares their gate channel
 buffer_p = [(-0.55, 0.42, 0.15, "ia",  "la",  "vdd"),   # MPIA, light load on la
@@ -350,10 +356,13 @@ def levels_of(net):
     return sorted({level for name, level in list(tracks) + list(rail_levels) if name == net})
 
 
+# A column spans the levels of its partner too, so that x and y, for
+# example, run beside the inp and inn columns for the same length.
 for net, places in columns.items():
     levels = levels_of(net)
+    reach = levels + levels_of(PARTNER.get(net, net))
     for x in places:
-        box("met1", x - STRIP / 2, levels[0] - VIA_M, x + STRIP / 2, levels[-1] + VIA_M)
+        box("met1", x - STRIP / 2, min(reach) - VIA_M, x + STRIP / 2, max(reach) + VIA_M)
         for level in levels:
             via1(x, level)
             tracks.setdefault((net, level), set()).add(x)
@@ -366,8 +375,9 @@ for (net, level), (tap, tap1, tap2) in rail_levels.items():
     tap_strip(tap, tap1, tap2, level)
     xs = tracks.get((net, level), set()) | {tap1, tap2}
     box("met2", min(xs) - VIA_M, level - 0.15, max(xs) + VIA_M, level + 0.15)
-# A track alone on its level is drawn symmetric about the axis, so that its
-# coupling to the A-side and B-side nets beside it is the same.
+# A common net's track alone on its level is drawn symmetric about the axis,
+# so that its coupling to the A-side and B-side nets beside it is the same.
+# A-side and B-side tracks are mirror images of each other already.
 shared_levels = {}
 for net, level in tracks:
     shared_levels.setdefault(nm(level), set()).add(net)
@@ -375,7 +385,7 @@ for (net, level), xs in tracks.items():
     if (net, level) in rail_levels:
         continue
     x1, x2 = min(xs), max(xs)
-    if len(shared_levels[nm(level)]) == 1:
+    if len(shared_levels[nm(level)]) == 1 and net not in PARTNER:
         x2 = max(-x1, x2)
         x1 = -x2
     box("met2", x1 - VIA_M, level - TRACK / 2, x2 + VIA_M, level + TRACK / 2)
@@ -423,7 +433,7 @@ box("met4", -0.3, a_level, 0.3, ct_y + 0.5)
 band = edge_q2 + QUAD_W / 2
 for side, net in ((-1, "x"), (1, "y")):
     xc = side * 5.5
-    mim(xc - 1.7, 0.8, xc + 1.7, 4.2, rail_q1, column(xc - 1.5, xc + 1.5, 0.2, 0.65))
+    mim(xc - 1.7, 0.6, xc + 1.7, 4.0, rail_q1, column(xc - 1.5, xc + 1.5, 0.2, 0.65))
     column_x = columns[net][0]
     land_on_column(column_x, band)
     box("met4", column_x - 0.3, 3.0, column_x + 0.3, band + 0.3)
