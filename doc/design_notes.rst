@@ -7,9 +7,10 @@ dufay-thermo design notes
 =========================
 
 Each note below records a failure met while the first circuit was built, its
-cause and its fix. Every figure is from the schematic, in a run of
-`signoff sim signoff/sensor.toml` made during design on the bench that the note
-names, at the tt corner unless the note names another.
+cause and its fix. In sections 1 to 4 every figure is from the schematic, in a
+run of `signoff sim signoff/sensor.toml` made during design on the bench that
+the note names, at the tt corner unless the note names another. Section 5
+covers the comparator layout and names its own runs.
 
 1 Comparator
 ============
@@ -145,3 +146,64 @@ The first gen_pnp_sensor.py always wrote spice/pnp_sensor.spice, so the build
 step that types the netlist into build/ and compares it with the committed one
 overwrote the committed file and then found nothing to compare. The script now
 takes its target as an argument, as gen_cap_dac.py does.
+
+5 Comparator layout
+===================
+
+The notes below come from runs on signoff/comparator.toml while
+layout/comparator.py was drawn. Coupling capacitances are read from the netlist
+that `signoff extract signoff/comparator.toml comparator` writes, and every
+offset and delay is from that extracted layout.
+
+5.1 First drawing broke implant, via and area rules
+---------------------------------------------------
+`signoff run signoff/comparator.toml --only drc` on the first drawing failed
+on nsdm and psdm spacing, overlapping via1, met1 area and via1 enclosure in
+KLayout's deck and in Magic's. Each device had its own implant, 0.12 um from the
+next, stubs onto a rail placed a via1 beside the tap's own, and a gate pad whose
+track sat at its centre was a met1 piece of 0.079 um2. Each row now has one
+implant, a stub onto a rail ends on the tap's met1 without a via, and the first
+gate track lies 0.1 um beyond the pads. The n-well then enclosed the latch
+PMOS row's tap by only 0.095 um (Magic's diff/tap.10), so the well starts
+0.1 um below the row.
+
+5.2 Magic refused via2 beside the CT plate
+------------------------------------------
+The via2 that joins the CT bottom plate to the vdd rail was 0.12 um from capm,
+which KLayout's deck accepts and Magic's capm.8 (0.1 um) refused, because
+Magic measures from its via2 contact, which is larger than the cut. capm now
+starts 0.3 um beyond the via2.
+
+5.3 The quad's end dummies were counted in LVS
+----------------------------------------------
+`signoff extract` found 20 nfet_01v8 in the layout against 18 in the
+schematic. The end dummies have source and drain on x or y and the gate on
+vss, so they are not shorted on every terminal and the match keeps them. The
+schematic now carries the four dummies, which also load x and y as drawn.
+
+5.4 The extracted comparator never decided at 1 mV
+--------------------------------------------------
+The first full `signoff run signoff/comparator.toml` found no edge on out in
+comp_delay at ss_cold. Every clock net had its side column on one side only, so
+its tracks ran over the A half of the rows. clk1 coupled 0.68 fF into x and
+0.04 fF into y, and 1.51 fF into la against 0.22 fF into lb, which held the
+decision against the 1 mV input. The common nets (s, clk, clk1, clkb, vss and
+vdd) now have a column on each side, a common net's lone track is drawn
+symmetric about the axis, and la and lb run between vss shields. The delay was
+then 2.16 ns at ss_cold, 70 C.
+
+5.5 The extracted layout had an offset of 1.05 mV
+-------------------------------------------------
+`signoff sim signoff/comparator.toml comp_offset --corner tt --samples 0` gave
+1.05 mV after the fix of 5.4, and the delay at 1 mV differed by 0.5 ns between
+the two signs of the input. x had 0.42 fF more to vss than y, because its
+lowest track ran over the edge of the CX bottom plate, the clock inverter's
+PMOS crossed only the B-side tracks, the x column ran 0.42 um longer than the y
+column beside the inp and inn columns, and lb lay nearer the vdd rails than
+la. The quad now sits 1.2 um higher, MPCK is drawn as two halves at the ends of
+its row, partner columns span the same length, and la and lb swap order
+between the two latch rows. Partner tracks are no longer stretched across the
+axis, which also cut the wiring on x and la by about 3 fF each. The offset is
+0.17 mV at tt and ss_cold and 0.22 mV at ff_hot, and the delay at ss_cold is
+1.50 ns.
+
