@@ -244,9 +244,9 @@ def mirror(devices):
 # Input pair
 # ==============================================================================
 # Four fingers of MN1 (A, gate inp) and MN2 (B, gate inn) in two rows,
-# ABBA over BAAB, with a dummy at each end tied to vss. The outer diffusions
-# of each row are drains, so the dummies sit between two pieces of the same
-# drain and are shorted. Row 1 takes its gates below and row 2 above, and
+# ABBA over BAAB, with a dummy at each end whose gate is on vss. The outer
+# diffusions of each row are drains, so each dummy sits between two pieces of
+# the same drain. Row 1 takes its gates below and row 2 above, and
 # their sources and drains meet in the channel between them.
 
 QUAD_W = 2.0    # four fingers of 2/0.5 give the 8/0.5 of each pair device
@@ -286,7 +286,7 @@ y = rail_q2 - 0.3
 # Tail, latch, buffers and SR latch
 # ==============================================================================
 # Devices are (x, w, l, left, gate, right). Left and right halves mirror
-# each other about x = 0, except for the tail and the clock inverter.
+# each other about x = 0, except in the tail row.
 
 # tail switch MN3, reset MN4 of node A and the NMOS of the clock inverter
 tail = [(0.0,  2.0,  0.15, "s",   "clk",  "a"),      # MN3, a few hundred Ohm against CT
