@@ -194,16 +194,16 @@ then 2.16 ns at ss_cold, 70 C.
 
 5.5 The extracted layout had an offset of 1.05 mV
 -------------------------------------------------
-`signoff sim signoff/comparator.toml comp_offset --corner tt --samples 0` gave
-1.05 mV after the fix of 5.4, and the delay at 1 mV differed by 0.5 ns between
-the two signs of the input. x had 0.42 fF more to vss than y, because its
-lowest track ran over the edge of the CX bottom plate, the clock inverter's
-PMOS crossed only the B-side tracks, the x column ran 0.42 um longer than the y
-column beside the inp and inn columns, and lb lay nearer the vdd rails than
-la. The quad now sits 1.2 um higher, MPCK is drawn as two halves at the ends of
-its row, partner columns span the same length, and la and lb swap order
-between the two latch rows. Partner tracks are no longer stretched across the
-axis, which also cut the wiring on x and la by about 3 fF each. The offset is
-0.17 mV at tt and ss_cold and 0.22 mV at ff_hot, and the delay at ss_cold is
-1.50 ns.
+comp_offset without mismatch on the extracted layout, the run that `signoff sim
+signoff/comparator.toml comp_offset --corner tt --samples 0` makes, gave 1.05
+mV after the fix of 5.4, and the delay at 1 mV differed by 0.5 ns between the
+two signs of the input. x had 0.42 fF more to vss than y, because its lowest
+track ran over the edge of the CX bottom plate, the clock inverter's PMOS
+crossed only the B-side tracks, the x column ran 0.42 um longer than the y
+column beside the inp and inn columns, and lb lay nearer the vdd rails than la.
+The quad now sits 1.2 um higher, MPCK is drawn as two halves at the ends of its
+row, partner columns span the same length, and la and lb swap order between the
+two latch rows. Partner tracks are no longer stretched across the axis, which
+also cut the wiring on x and la by about 3 fF each. The offset is 0.17 mV at tt
+and ss_cold and 0.22 mV at ff_hot, and the delay at ss_cold is 1.50 ns.
 
