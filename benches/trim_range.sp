@@ -76,5 +76,8 @@ echo "vbe27 = $&vbe27"
 echo "vbe63 = $&vbe63"
 echo "i27_ua = $&i27_ua"
 echo "largest step from word $&word_worst, smallest step $&smallest_na nA"
+
+* monotonicity
+.include $ROOT/benches/trim_monotonic.inc
 .endc
 .end
