@@ -40,6 +40,27 @@ benches give the VREF input the same 11.5 pF as the top plate.
 A print step of 0.1 ns also set the maximum step, and one run took 2 min 21 s.
 The deck now prints at 1 ns with a 5 ns maximum step and runs in 3 to 4 s.
 
+1.5 Temperature set in .control was lost at reset
+-------------------------------------------------
+comp_offset searches at 0 C and 70 C on the sample that it searched at the
+corner's temperature, and each step of a search ends in alterparam and reset.
+reset rereads the deck, so the corner's .temp applies again. In a scratch run
+of the deck that signoff wrote for tt mismatch sample 3 (plain ngspice, with a
+test NMOS added at a fixed bias), the NMOS drew 40.3 nA at 27 C and still
+40.3 nA after `option temp=0` and `reset`. With `option temp=70` given after the
+reset it drew 90.4 nA, and the comparator's supply current moved with it. The
+input pair's threshold voltages kept their 1.84 mV difference across alterparam
+and reset, so the sample keeps its mismatch. comp_offset sets the temperature
+again after every reset.
+
+1.6 Offset drift below the search step
+--------------------------------------
+The first searches at 0 C and 70 C ran within 10 mV of the offset at 27 C in
+10 steps (0.02 mV), and tt mismatch sample 3 gave -3.84277 mV at both
+temperatures. The same sample searched to 0.0006 mV gave -3.83286 mV at 0 C and
+-3.85239 mV at 70 C, a drift of -0.020 mV (scratch runs of the signoff deck,
+schematic). The later searches now run within 5 mV in 12 steps (0.0024 mV).
+
 2 DAC and whole circuit
 =======================
 
@@ -145,3 +166,118 @@ The first gen_pnp_sensor.py always wrote spice/pnp_sensor.spice, so the build
 step that types the netlist into build/ and compares it with the committed one
 overwrote the committed file and then found nothing to compare. The script now
 takes its target as an argument, as gen_cap_dac.py does.
+
+5 Mismatch rows
+===============
+
+The sign-off configuration repeats the figures below on 30 fixed-seed mismatch
+samples, where the matching of repeated devices sets them. Every sample must
+meet a row without a statistic. The limits are the specification's, except for
+the drift, which is a stretch row bounded by the error budget's 0.2 C for offset
+drift over 0 to 70 C, 0.358 mV at 1.79 mV/C. The rows and their reasons are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 12 30
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner
+     - Reason
+   * - trim_monotonic
+     - trim_range.steps_not_rising
+     - at most 0
+     - every corner, no mismatch
+     - The trim procedure steps the word by one and keeps the word whose mean
+       code straddles the target, which holds only while the current rises
+       with the word.
+   * - trim_step_mismatch
+     - trim_range.step_max_pct
+     - at most 2 %
+     - tt
+     - Each leg is built of repeated unit devices, each with its own mismatch
+       draw, so a step at a carry (31 to 32) is the difference of two sums of
+       31 and 32 units and spreads with the sample.
+   * - trim_monotonic_mismatch
+     - trim_range.steps_not_rising
+     - at most 0
+     - tt
+     - The same carries must still rise in every sample.
+   * - reference_startup_mismatch
+     - ref_startup.settle_us at a 1 us ramp
+     - at most 20 us
+     - ss_cold
+     - The start-up leg is a weak pull-up against a quarter-unit pull-down,
+       and mismatch can leave it too weak to start the loop or still pulling
+       once it runs. It has the least drive at the slow corner and 1.7 V, and
+       the 1 us ramp gives it the least time.
+   * - comparator_offset_cold, comparator_offset_hot
+     - comp_offset.offset_cold_mv, offset_hot_mv, sigma
+     - at most 12 mV
+     - tt, searched at 0 C and 70 C
+     - The specification's offset limit holds over the whole temperature
+       range, and the model takes the offset at both ends from these runs.
+   * - comparator_offset_drift (stretch)
+     - comp_offset.drift_mv, 3 sigma about the mean
+     - -0.358 to 0.358 mV
+     - tt, 70 C less 0 C
+     - The converter offset is measured once at the trim temperature, so its
+       drift over temperature stays in the reading.
+
+The figures of these rows are given below, from `signoff sim
+signoff/sensor.toml BENCH --corner C -j 3` on the schematic. The wall time is
+that of the whole command on three cores, which also ran the bench's rows
+without mismatch at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 30 14 12
+
+   * - Row
+     - Bench, corner
+     - Figure
+     - Samples
+     - Wall time
+   * - trim_monotonic
+     - trim_range, tt
+     - 0
+     - none
+     - 11 s
+   * - trim_step_mismatch
+     - trim_range, tt
+     - 1.448 % (sample 2), from 1.135 %
+     - 30
+     - 1 min 56 s
+   * - trim_monotonic_mismatch
+     - trim_range, tt
+     - 0 in every sample
+     - 30
+     - same run
+   * - reference_startup_mismatch
+     - ref_startup, ss_cold
+     - 3.516 us (sample 11), from 3.341 us
+     - 30
+     - 3 min 18 s
+   * - comparator_offset_cold
+     - comp_offset, tt
+     - sigma 2.729 mV
+     - 30
+     - 3 min 29 s
+   * - comparator_offset_hot
+     - comp_offset, tt
+     - sigma 2.758 mV
+     - 30
+     - same run
+   * - comparator_offset_drift
+     - comp_offset, tt
+     - mean less 3 sigma -0.338 mV, mean plus 3 sigma 0.248 mV (sigma
+       0.098 mV, samples from -0.239 to 0.168 mV)
+     - 30
+     - same run
+
+The same comp_offset run gave a sigma of 2.739 mV at 27 C, the value before
+the readout moved to vdd/2. The offset at 27 C is searched to 0.05 mV and the
+offsets at 0 C and 70 C to 0.0024 mV. The drift row is met with little margin.
+A comp_offset sample takes about 20 s against 8 s before.
