@@ -5,7 +5,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON          ?= python3
 
-.PHONY: all netlists convert check clean
+.PHONY: all netlists convert check crossings clean
 
 all: cosim netlists
 
@@ -40,6 +40,34 @@ check: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# ==============================================================================
+# Crossings
+# ==============================================================================
+# Outside CI. Each block's shortest bench runs once at every crossing, without
+# mismatch, and the logs stay in build/crossings. Every bench runs even when
+# one fails. A run fails on a non-zero exit, on a log without the bench's
+# figures and on any row that is not met, stretch rows included.
+
+CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+CROSSINGS        := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc
+CROSSING_RUNS    := ref_startup:ramp_us=1 trim_range: comp_delay: comp_offset: comp_noise: \
+                    adc_testmode:vin_frac=0.25,0.75 sensor_convert:temp=0,70
+
+crossings: all
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  for run in $(CROSSING_RUNS); do \
+	    bench=$${run%%:*}; at=$${run#*:}; \
+	    log=build/crossings/$$corner.$$bench.log; \
+	    echo "== $$corner $$bench $${at:+at $$at}"; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 3 \
+	      $${at:+--at $$at} > $$log 2>&1 || { status=1; echo "failed: $$log"; }; \
+	    grep -q "^$$bench $$corner" $$log || { status=1; echo "no figures: $$log"; }; \
+	    if grep "^row " $$log | grep -qv "^row [a-z_]*, met "; then status=1; echo "row not met: $$log"; fi; \
+	    grep -E "^(row|$$bench )" $$log; \
+	  done; \
 	done; exit $$status
 
 clean:

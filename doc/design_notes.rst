@@ -280,4 +280,189 @@ without mismatch at that corner.
 The same comp_offset run gave a sigma of 2.739 mV at 27 C, the value before
 the readout moved to vdd/2. The offset at 27 C is searched to 0.05 mV and the
 offsets at 0 C and 70 C to 0.0024 mV. The drift row is met with little margin.
-A comp_offset sample takes about 20 s against 8 s before.
+The 30 samples of comp_offset took 3 min 29 s against 1 min 24 s before the
+searches at 0 C and 70 C were added, both on three cores.
+
+
+6 Crossings
+===========
+
+The corners of the specification pair slow transistors with high resistors and
+capacitors at 1.7 V and 0 C, and fast transistors with low ones at 1.9 V and
+70 C. Before the corners count as closed, each block's shortest bench was run
+once, without mismatch, at the crossings that the specification's ranges
+(0 to 70 C, 1.7 to 1.9 V) allow. The crossings configuration includes the
+sensor configuration and adds three corners, so every run is judged by the
+same rows. `make crossings` runs them all outside CI. The crossings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 16 34
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+     - Case
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+     - Slow and cold, the slow corner of the specification itself
+   * - ff_hot_low
+     - ff
+     - 1.7 V
+     - 70 C
+     - low
+     - Fast and hot at the lowest supply
+   * - ss_cold_low_rc
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+     - Slow transistors with low passives, the most reference current and
+       the least headroom
+   * - ff_hot_high_rc
+     - ff
+     - 1.9 V
+     - 70 C
+     - high
+     - Fast transistors with high passives
+
+Every run below is on the schematic. Each command is `signoff sim
+signoff/crossings/crossings.toml` followed by the bench and its arguments in
+the table and by `--corner` with the crossing, `--samples 0 -j 3`. The limits
+are those of the rows that the run printed. comp_delay runs at 0 C and 70 C at
+every crossing, because its row sets the temperature, and sensor_convert takes
+the temperature from its arguments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 38 26
+
+   * - Crossing
+     - Bench and arguments
+     - Figure
+     - Result
+   * - ss_cold
+     - ref_startup --at ramp_us=1
+     - settle_us 3.447 us
+     - met, at most 20 us
+   * - ss_cold
+     - trim_range
+     - ratio_min 0.7001, ratio_max 1.3999, step_max_pct 1.111 %, steps_not_rising 0, vbe63 0.7556 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ss_cold
+     - comp_delay
+     - delay_ns 0.488 at 0 C, 0.502 at 70 C
+     - met, at most 4 ns
+   * - ss_cold
+     - comp_offset
+     - offset_mv 0.024, drift_mv -0.002
+     - no limit, the row is a sigma over mismatch samples
+   * - ss_cold
+     - comp_noise
+     - noise_mv 0.280
+     - met, at most 0.5 mV (stretch)
+   * - ss_cold
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ss_cold
+     - sensor_convert --at temp=0,70
+     - error_lsb 0.989 at 0 C, 1.806 at 70 C
+     - met, at most 3 LSB
+   * - ff_hot_low
+     - ref_startup --at ramp_us=1
+     - settle_us 1.022 us
+     - met, at most 20 us
+   * - ff_hot_low
+     - trim_range
+     - ratio_min 0.7046, ratio_max 1.3939, step_max_pct 1.094 %, steps_not_rising 0, vbe63 0.6268 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ff_hot_low
+     - comp_delay
+     - delay_ns 0.319 at 0 C, 0.340 at 70 C
+     - met, at most 4 ns
+   * - ff_hot_low
+     - comp_offset
+     - offset_mv 0.024, drift_mv 0.002
+     - no limit, the row is a sigma over mismatch samples
+   * - ff_hot_low
+     - comp_noise
+     - noise_mv 0.357
+     - met, at most 0.5 mV (stretch)
+   * - ff_hot_low
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ff_hot_low
+     - sensor_convert --at temp=0,70
+     - error_lsb 0.724 at 0 C, 0.817 at 70 C
+     - met, at most 3 LSB
+   * - ss_cold_low_rc
+     - ref_startup --at ramp_us=1
+     - settle_us 2.078 us
+     - met, at most 20 us
+   * - ss_cold_low_rc
+     - trim_range
+     - ratio_min 0.7001, ratio_max 1.3999, step_max_pct 1.111 %, steps_not_rising 0, vbe63 0.7541 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ss_cold_low_rc
+     - comp_delay
+     - delay_ns 0.489 at 0 C, 0.504 at 70 C
+     - met, at most 4 ns
+   * - ss_cold_low_rc
+     - comp_offset
+     - offset_mv 0.024, drift_mv -0.002
+     - no limit, the row is a sigma over mismatch samples
+   * - ss_cold_low_rc
+     - comp_noise
+     - noise_mv 0.309
+     - met, at most 0.5 mV (stretch)
+   * - ss_cold_low_rc
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ss_cold_low_rc
+     - sensor_convert --at temp=0,70
+     - error_lsb 1.480 at 0 C, 1.804 at 70 C
+     - met, at most 3 LSB
+   * - ff_hot_high_rc
+     - ref_startup --at ramp_us=1
+     - settle_us 1.462 us
+     - met, at most 20 us
+   * - ff_hot_high_rc
+     - trim_range
+     - ratio_min 0.7057, ratio_max 1.3924, step_max_pct 1.090 %, steps_not_rising 0, vbe63 0.6292 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ff_hot_high_rc
+     - comp_delay
+     - delay_ns 0.228 at 0 C, 0.247 at 70 C
+     - met, at most 4 ns
+   * - ff_hot_high_rc
+     - comp_offset
+     - offset_mv 0.024, drift_mv 0.000
+     - no limit, the row is a sigma over mismatch samples
+   * - ff_hot_high_rc
+     - comp_noise
+     - noise_mv 0.321
+     - met, at most 0.5 mV (stretch)
+   * - ff_hot_high_rc
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ff_hot_high_rc
+     - sensor_convert --at temp=0,70
+     - error_lsb 1.778 at 0 C, 1.397 at 70 C
+     - met, at most 3 LSB
+
+Every block worked and met its rows at every crossing. The start-up leg was off
+once the reference ran (at most 0.004 nA), and the conversion errors stayed
+within 1.81 LSB. The whole `make crossings` took 18 min 16 s on three cores.
+The process crossings sf and fs, the supply of 1.9 V at the slow crossings,
+1.7 V with high passives at the fast one and mismatch at any crossing were not
+run.
