@@ -33,7 +33,7 @@ xdut vdda 0 clk clk1 inp inn out comparator
 * edge of clk, against vdd/2. The offset is the vdiff at which out turns high.
 * It is found at the corner's temperature between -100 and +100 mV to 0.05 mV,
 * then on the same mismatch sample at 0 C and 70 C, within 5 mV of that value
-* to 0.0025 mV because the drift is far smaller than the offset. out is read
+* to 0.0024 mV because the drift is far smaller than the offset. out is read
 * from the last point of each transient, so that no measure can keep a stale
 * value.
 *

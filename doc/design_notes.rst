@@ -199,7 +199,7 @@ listed below.
      - tt
      - Each leg is built of repeated unit devices, each with its own mismatch
        draw, so a step at a carry (31 to 32) is the difference of two sums of
-       31 and 32 units and spreads with the sample.
+       31 and 32 units and varies from sample to sample.
    * - trim_monotonic_mismatch
      - trim_range.steps_not_rising
      - at most 0
@@ -210,9 +210,9 @@ listed below.
      - at most 20 us
      - ss_cold
      - The start-up leg is a weak pull-up against a quarter-unit pull-down,
-       and mismatch can leave it too weak to start the loop or still pulling
-       once it runs. It has the least drive at the slow corner and 1.7 V, and
-       the 1 us ramp gives it the least time.
+       and its devices draw their own mismatch, so a leg that starts the
+       typical part can fail in some samples. It has the least drive at the
+       slow corner and 1.7 V, and the 1 us ramp gives it the least time.
    * - comparator_offset_cold, comparator_offset_hot
      - comp_offset.offset_cold_mv, offset_hot_mv, sigma
      - at most 12 mV
@@ -242,7 +242,7 @@ without mismatch at that corner.
      - Wall time
    * - trim_monotonic
      - trim_range, tt
-     - 0
+     - 0 (also 0 at ss_cold and ff_hot in the whole run below)
      - none
      - 11 s
    * - trim_step_mismatch
@@ -277,11 +277,18 @@ without mismatch at that corner.
      - 30
      - same run
 
-The same comp_offset run gave a sigma of 2.739 mV at 27 C, the value before
-the readout moved to vdd/2. The offset at 27 C is searched to 0.05 mV and the
+The same comp_offset run gave a sigma of 2.739 mV at 27 C, unchanged by the
+move of the readout to vdd/2. The offset at 27 C is searched to 0.05 mV and the
 offsets at 0 C and 70 C to 0.0024 mV. The drift row is met with little margin.
 The 30 samples of comp_offset took 3 min 29 s against 1 min 24 s before the
 searches at 0 C and 70 C were added, both on three cores.
+
+A whole `signoff run signoff/sensor.toml -j 3` with these rows took 27 min 17 s
+on three cores shared with other work (69 min of CPU time), of which the spec
+check took 1248 s and the three planted faults 389 s. It ended in SIGNOFF OPEN
+with only the rows listed as open failing, and every row of this section met.
+On the 8 cores of CI the same CPU time comes to roughly 10 minutes, an estimate
+that was not measured.
 
 
 6 Crossings
