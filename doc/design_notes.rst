@@ -469,7 +469,8 @@ the temperature from its arguments.
 
 Every block worked and met its rows at every crossing. The start-up leg was off
 once the reference ran (at most 0.004 nA), and the conversion errors stayed
-within 1.81 LSB. The whole `make crossings` took 18 min 16 s on three cores.
+within 1.81 LSB. The whole `make crossings` took 19 min 11 s on three cores and
+exited with 0.
 The process crossings sf and fs, the supply of 1.9 V at the slow crossings,
 1.7 V with high passives at the fast one and mismatch at any crossing were not
 run.
