@@ -41,6 +41,27 @@ benches give the VREF input the same 11.5 pF as the top plate.
 A print step of 0.1 ns also set the maximum step, and one run took 2 min 21 s.
 The deck now prints at 1 ns with a 5 ns maximum step and runs in 3 to 4 s.
 
+1.5 Temperature set in .control was lost at reset
+-------------------------------------------------
+comp_offset searches at 0 C and 70 C on the sample that it searched at the
+corner's temperature, and each step of a search ends in alterparam and reset.
+reset rereads the deck, so the corner's .temp applies again. In a scratch run
+of the deck that signoff wrote for tt mismatch sample 3 (plain ngspice, with a
+test NMOS added at a fixed bias), the NMOS drew 40.3 nA at 27 C and still
+40.3 nA after `option temp=0` and `reset`. With `option temp=70` given after the
+reset it drew 90.4 nA, and the comparator's supply current moved with it. The
+input pair's threshold voltages kept their 1.84 mV difference across alterparam
+and reset, so the sample keeps its mismatch. comp_offset sets the temperature
+again after every reset.
+
+1.6 Offset drift below the search step
+--------------------------------------
+The first searches at 0 C and 70 C ran within 10 mV of the offset at 27 C in
+10 steps (0.02 mV), and tt mismatch sample 3 gave -3.84277 mV at both
+temperatures. The same sample searched to 0.0006 mV gave -3.83286 mV at 0 C and
+-3.85239 mV at 70 C, a drift of -0.020 mV (scratch runs of the signoff deck,
+schematic). The later searches now run within 5 mV in 12 steps (0.0024 mV).
+
 2 DAC and whole circuit
 =======================
 
@@ -207,3 +228,310 @@ two latch rows. Partner tracks are no longer stretched across the axis, which
 also cut the wiring on x and la by about 3 fF each. The offset is 0.17 mV at tt
 and ss_cold and 0.22 mV at ff_hot, and the delay at ss_cold is 1.50 ns.
 
+6 Mismatch rows
+===============
+
+The sign-off configuration repeats the figures below on 30 fixed-seed mismatch
+samples, where the matching of repeated devices sets them. Every sample must
+meet a row without a statistic. The limits are the specification's, except for
+the drift, which is a stretch row bounded by the error budget's 0.2 C for offset
+drift over 0 to 70 C, 0.358 mV at 1.79 mV/C. The rows and their reasons are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 12 30
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner
+     - Reason
+   * - trim_monotonic
+     - trim_range.steps_not_rising
+     - at most 0
+     - every corner, no mismatch
+     - The trim procedure steps the word by one and keeps the word whose mean
+       code straddles the target, which holds only while the current rises
+       with the word.
+   * - trim_step_mismatch
+     - trim_range.step_max_pct
+     - at most 2 %
+     - tt
+     - Each leg is built of repeated unit devices, each with its own mismatch
+       draw, so a step at a carry (31 to 32) is the difference of two sums of
+       31 and 32 units and varies from sample to sample.
+   * - trim_monotonic_mismatch
+     - trim_range.steps_not_rising
+     - at most 0
+     - tt
+     - The same carries must still rise in every sample.
+   * - reference_startup_mismatch
+     - ref_startup.settle_us at a 1 us ramp
+     - at most 20 us
+     - ss_cold
+     - The start-up leg is a weak pull-up against a quarter-unit pull-down,
+       and its devices draw their own mismatch, so a leg that starts the
+       typical part can fail in some samples. It has the least drive at the
+       slow corner and 1.7 V, and the 1 us ramp gives it the least time.
+   * - comparator_offset_cold, comparator_offset_hot
+     - comp_offset.offset_cold_mv, offset_hot_mv, sigma
+     - at most 12 mV
+     - tt, searched at 0 C and 70 C
+     - The specification's offset limit holds over the whole temperature
+       range, and the model takes the offset at both ends from these runs.
+   * - comparator_offset_drift (stretch)
+     - comp_offset.drift_mv, 3 sigma about the mean
+     - -0.358 to 0.358 mV
+     - tt, 70 C less 0 C
+     - The converter offset is measured once at the trim temperature, so its
+       drift over temperature stays in the reading.
+
+The figures of these rows are given below, from `signoff sim
+signoff/sensor.toml BENCH --corner C -j 3` on the schematic. The wall time is
+that of the whole command on three cores, which also ran the bench's rows
+without mismatch at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 30 14 12
+
+   * - Row
+     - Bench, corner
+     - Figure
+     - Samples
+     - Wall time
+   * - trim_monotonic
+     - trim_range, tt
+     - 0 (also 0 at ss_cold and ff_hot in the whole run below)
+     - none
+     - 11 s
+   * - trim_step_mismatch
+     - trim_range, tt
+     - 1.448 % (sample 2), from 1.135 %
+     - 30
+     - 1 min 56 s
+   * - trim_monotonic_mismatch
+     - trim_range, tt
+     - 0 in every sample
+     - 30
+     - same run
+   * - reference_startup_mismatch
+     - ref_startup, ss_cold
+     - 3.516 us (sample 11), from 3.341 us
+     - 30
+     - 3 min 18 s
+   * - comparator_offset_cold
+     - comp_offset, tt
+     - sigma 2.729 mV
+     - 30
+     - 3 min 29 s
+   * - comparator_offset_hot
+     - comp_offset, tt
+     - sigma 2.758 mV
+     - 30
+     - same run
+   * - comparator_offset_drift
+     - comp_offset, tt
+     - mean less 3 sigma -0.338 mV, mean plus 3 sigma 0.248 mV (sigma
+       0.098 mV, samples from -0.239 to 0.168 mV)
+     - 30
+     - same run
+
+The same comp_offset run gave a sigma of 2.739 mV at 27 C, unchanged by the
+move of the readout to vdd/2. The offset at 27 C is searched to 0.05 mV and the
+offsets at 0 C and 70 C to 0.0024 mV. The drift row is met with little margin.
+The 30 samples of comp_offset took 3 min 29 s against 1 min 24 s before the
+searches at 0 C and 70 C were added, both on three cores.
+
+A whole `signoff run signoff/sensor.toml -j 3` with these rows took 27 min 17 s
+on three cores shared with other work (69 min of CPU time), of which the spec
+check took 1248 s and the three planted faults 389 s. It ended in SIGNOFF OPEN
+with only the rows listed as open failing, and every row of this section met.
+On the 8 cores of CI the same CPU time comes to roughly 10 minutes, an estimate
+that was not measured.
+
+
+7 Crossings
+===========
+
+The corners of the specification pair slow transistors with high resistors and
+capacitors at 1.7 V and 0 C, and fast transistors with low ones at 1.9 V and
+70 C. Before the corners count as closed, each block's shortest bench was run
+once, without mismatch, at the crossings that the specification's ranges
+(0 to 70 C, 1.7 to 1.9 V) allow. The crossings configuration includes the
+sensor configuration and adds three corners, so every run is judged by the
+same rows. `make crossings` runs them all outside CI. The crossings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 16 34
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+     - Case
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+     - Slow and cold, the slow corner of the specification itself
+   * - ff_hot_low
+     - ff
+     - 1.7 V
+     - 70 C
+     - low
+     - Fast and hot at the lowest supply
+   * - ss_cold_low_rc
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+     - Slow transistors with low passives, the most reference current and
+       the least headroom
+   * - ff_hot_high_rc
+     - ff
+     - 1.9 V
+     - 70 C
+     - high
+     - Fast transistors with high passives
+
+Every run below is on the schematic. Each command is `signoff sim
+signoff/crossings/crossings.toml` followed by the bench and its arguments in
+the table and by `--corner` with the crossing, `--samples 0 -j 3`. The limits
+are those of the rows that the run printed. comp_delay runs at 0 C and 70 C at
+every crossing, because its row sets the temperature, and sensor_convert takes
+the temperature from its arguments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 38 26
+
+   * - Crossing
+     - Bench and arguments
+     - Figure
+     - Result
+   * - ss_cold
+     - ref_startup --at ramp_us=1
+     - settle_us 3.447 us
+     - met, at most 20 us
+   * - ss_cold
+     - trim_range
+     - ratio_min 0.7001, ratio_max 1.3999, step_max_pct 1.111 %, steps_not_rising 0, vbe63 0.7556 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ss_cold
+     - comp_delay
+     - delay_ns 0.488 at 0 C, 0.502 at 70 C
+     - met, at most 4 ns
+   * - ss_cold
+     - comp_offset
+     - offset_mv 0.024, drift_mv -0.002
+     - no limit, the row is a sigma over mismatch samples
+   * - ss_cold
+     - comp_noise
+     - noise_mv 0.280
+     - met, at most 0.5 mV (stretch)
+   * - ss_cold
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ss_cold
+     - sensor_convert --at temp=0,70
+     - error_lsb 0.989 at 0 C, 1.806 at 70 C
+     - met, at most 3 LSB
+   * - ff_hot_low
+     - ref_startup --at ramp_us=1
+     - settle_us 1.022 us
+     - met, at most 20 us
+   * - ff_hot_low
+     - trim_range
+     - ratio_min 0.7046, ratio_max 1.3939, step_max_pct 1.094 %, steps_not_rising 0, vbe63 0.6268 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ff_hot_low
+     - comp_delay
+     - delay_ns 0.319 at 0 C, 0.340 at 70 C
+     - met, at most 4 ns
+   * - ff_hot_low
+     - comp_offset
+     - offset_mv 0.024, drift_mv 0.002
+     - no limit, the row is a sigma over mismatch samples
+   * - ff_hot_low
+     - comp_noise
+     - noise_mv 0.357
+     - met, at most 0.5 mV (stretch)
+   * - ff_hot_low
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ff_hot_low
+     - sensor_convert --at temp=0,70
+     - error_lsb 0.724 at 0 C, 0.817 at 70 C
+     - met, at most 3 LSB
+   * - ss_cold_low_rc
+     - ref_startup --at ramp_us=1
+     - settle_us 2.078 us
+     - met, at most 20 us
+   * - ss_cold_low_rc
+     - trim_range
+     - ratio_min 0.7001, ratio_max 1.3999, step_max_pct 1.111 %, steps_not_rising 0, vbe63 0.7541 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ss_cold_low_rc
+     - comp_delay
+     - delay_ns 0.489 at 0 C, 0.504 at 70 C
+     - met, at most 4 ns
+   * - ss_cold_low_rc
+     - comp_offset
+     - offset_mv 0.024, drift_mv -0.002
+     - no limit, the row is a sigma over mismatch samples
+   * - ss_cold_low_rc
+     - comp_noise
+     - noise_mv 0.309
+     - met, at most 0.5 mV (stretch)
+   * - ss_cold_low_rc
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ss_cold_low_rc
+     - sensor_convert --at temp=0,70
+     - error_lsb 1.480 at 0 C, 1.804 at 70 C
+     - met, at most 3 LSB
+   * - ff_hot_high_rc
+     - ref_startup --at ramp_us=1
+     - settle_us 1.462 us
+     - met, at most 20 us
+   * - ff_hot_high_rc
+     - trim_range
+     - ratio_min 0.7057, ratio_max 1.3924, step_max_pct 1.090 %, steps_not_rising 0, vbe63 0.6292 V
+     - met, at most 0.72, at least 1.38, at most 2 %, at most 0
+   * - ff_hot_high_rc
+     - comp_delay
+     - delay_ns 0.228 at 0 C, 0.247 at 70 C
+     - met, at most 4 ns
+   * - ff_hot_high_rc
+     - comp_offset
+     - offset_mv 0.024, drift_mv 0.000
+     - no limit, the row is a sigma over mismatch samples
+   * - ff_hot_high_rc
+     - comp_noise
+     - noise_mv 0.321
+     - met, at most 0.5 mV (stretch)
+   * - ff_hot_high_rc
+     - adc_testmode --at vin_frac=0.25,0.75
+     - error_lsb 0.5 (code 256), 1.5 (code 769)
+     - met, at most 3 LSB
+   * - ff_hot_high_rc
+     - sensor_convert --at temp=0,70
+     - error_lsb 1.778 at 0 C, 1.397 at 70 C
+     - met, at most 3 LSB
+
+Every block worked and met its rows at every crossing. The start-up leg was off
+once the reference ran (at most 0.004 nA), and the conversion errors stayed
+within 1.81 LSB. The whole `make crossings` took 19 min 11 s on three cores and
+exited with 0.
+The process crossings sf and fs, the supply of 1.9 V at the slow crossings,
+1.7 V with high passives at the fast one and mismatch at any crossing were not
+run.
