@@ -228,6 +228,49 @@ two latch rows. Partner tracks are no longer stretched across the axis, which
 also cut the wiring on x and la by about 3 fF each. The offset is 0.17 mV at tt
 and ss_cold and 0.22 mV at ff_hot, and the delay at ss_cold is 1.50 ns.
 
+5.6 CX and CY were kept at 25 fF beside 13 fF of wiring
+-------------------------------------------------------
+The drawn wiring adds about 13 fF to x and to y, so each node carries about
+38 fF against the 25 fF of the schematic's CX and CY, and the preamplifier
+gain falls. On the extracted layout, 30 fixed-seed samples at tt gave an offset
+sigma of 4.30 mV against 2.74 mV on the schematic, and the drift from 0 C to
+70 C a 3 sigma of 0.41 mV against the 0.358 mV of the error budget. Smaller
+MIM devices were tried, each run with `signoff run signoff/comparator.toml`
+and `signoff sim signoff/sensor.toml comp_offset comp_noise` on the extracted
+layout, and the table below gives what they did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - CX, CY
+     - Delay at 1 mV, ss_cold, 70 C
+     - Offset sigma, tt
+     - Drift, 3 sigma
+     - Noise, ff_hot
+   * - 3.4 x 3.4 um (25 fF)
+     - 1.50 ns
+     - 4.30 mV
+     - 0.41 mV
+     - 0.304 mV
+   * - 2.8 x 2.8 um (17 fF)
+     - 1.81 ns
+     - 4.15 mV
+     - 0.36 mV
+     - 0.305 mV
+   * - 2.3 x 2.3 um (12 fF)
+     - 3.30 ns
+     - 2.97 mV
+     - 0.26 mV
+     - 0.306 mV
+
+With less capacitance X and Y fall further before clk1, and the latch input
+pair then starts regeneration with less gate drive, so the delay grows faster
+than the offset falls. At 12 fF the delay keeps only 18% of margin to the
+specification's 4 ns at the slow corner, so CX and CY stay at 25 fF. The drift
+row is a stretch row of the project's own and prints as missed, while the
+specification's offset and delay rows keep a margin of almost three to one.
+
 6 Mismatch rows
 ===============
 
