@@ -71,7 +71,7 @@ check: all
 CROSSINGS_CONFIG := signoff/crossings/crossings.toml
 CROSSINGS        := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc
 CROSSINGS_JOBS   ?= 3
-CROSSING_RUNS    := ref_startup:ramp_us=1 trim_range: comp_delay: comp_offset: comp_noise: \
+CROSSING_RUNS    := ref_startup:ramp_us=1 ref_loop: trim_range: comp_delay: comp_offset: comp_noise: \
                     adc_testmode:vin_frac=0.25,0.75 sensor_convert:temp=0,70
 
 crossings: all
@@ -84,7 +84,7 @@ crossings: all
 	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j $(CROSSINGS_JOBS) \
 	      $${at:+--at $$at} > $$log 2>&1 || { status=1; echo "failed: $$log"; }; \
 	    grep -q "^$$bench $$corner" $$log || { status=1; echo "no figures: $$log"; }; \
-	    if grep "^row " $$log | grep -qv "^row [a-z_]*, met "; then status=1; echo "row not met: $$log"; fi; \
+	    if grep "^row " $$log | grep -Eqv "^row [a-z_]*, met[ :]"; then status=1; echo "row not met: $$log"; fi; \
 	    grep -E "^(row|$$bench )" $$log; \
 	  done; \
 	done; exit $$status

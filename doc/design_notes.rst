@@ -443,7 +443,8 @@ below.
      - high
      - Fast transistors with high passives
 
-Every run below is on the schematic. Each command is `signoff sim
+Every run in the table below is on the schematic, before the comparator was
+drawn. Each command is `signoff sim
 signoff/crossings/crossings.toml` followed by the bench and its arguments in
 the table and by `--corner` with the crossing, `--samples 0 -j 3`. The limits
 are those of the rows that the run printed. comp_delay runs at 0 C and 70 C at
@@ -578,3 +579,47 @@ exited with 0.
 The process crossings sf and fs, the supply of 1.9 V at the slow crossings,
 1.7 V with high passives at the fast one and mismatch at any crossing were not
 run.
+
+Once the comparator was drawn, `make crossings CROSSINGS_JOBS=8` ran every
+crossing again with the extracted comparator (capacitance only) in every bench
+that simulates it, and with the loop-gain bench of the reference added. It
+took 19 min 41 s on eight cores, and every row was met. The figures that
+changed are given below, the worst of each bench at each crossing. The
+reference and sensor benches gave the figures of the first table again, and
+comp_offset without mismatch read 0.171 mV with a drift of at most 0.015 mV
+at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 16 16
+
+   * - Bench, figure
+     - ss_cold
+     - ff_hot_low
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - ref_loop, loop_gain at 0 C and 70 C
+     - 0.436
+     - 0.438
+     - 0.442
+     - 0.426
+   * - comp_delay, delay_ns at 0 C and 70 C
+     - 1.496
+     - 1.014
+     - 1.525
+     - 0.778
+   * - comp_noise, noise_mv
+     - 0.248
+     - 0.309
+     - 0.261
+     - 0.287
+   * - adc_testmode, error_lsb at 0.25 and 0.75
+     - 1.5
+     - 1.5
+     - 1.5
+     - 1.5
+   * - sensor_convert, error_lsb at 0 C and 70 C
+     - 1.976
+     - 1.797
+     - 1.782
+     - 1.762
