@@ -583,7 +583,10 @@ run.
 Once the comparator was drawn, `make crossings CROSSINGS_JOBS=8` ran every
 crossing again with the extracted comparator (capacitance only) in every bench
 that simulates it, and with the loop-gain bench of the reference added. It
-took 19 min 41 s on eight cores, and every row was met. The figures that
+took 19 min 41 s on eight cores, and every row was met. That run still
+exited with 1, because the target's check took only "met " as a met row, while
+a row on an extracted block prints "met:". The check now takes both, and the
+logs of that run were read again row by row. The figures that
 changed are given below, the worst of each bench at each crossing. The
 reference and sensor benches gave the figures of the first table again, and
 comp_offset without mismatch read 0.171 mV with a drift of at most 0.015 mV
