@@ -582,7 +582,8 @@ run.
 
 Once the comparator was drawn, `make crossings CROSSINGS_JOBS=8` ran every
 crossing again with the extracted comparator (capacitance only) in every bench
-that simulates it, and with the loop-gain bench of the reference added. It
+that simulates it. The loop-gain bench of the reference, since added to the
+target, ran at each crossing in its own `signoff sim` command. The target run
 took 19 min 41 s on eight cores, and every row was met. That run still
 exited with 1, because the target's check took only "met " as a met row, while
 a row on an extracted block prints "met:". The check now takes both, and the
