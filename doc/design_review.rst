@@ -115,9 +115,10 @@ what was found and what covers it now.
        against that current. A run that never enters the band, or an operating
        point that finds no conducting state, prints the whole 60 us window
        after the ramp, which fails the row.
-     - ref_startup at ramp_us of 1 and 1000 at every corner; the planted
-       fault startup_leg_open, which ties the start-up gate to vss, prints
-       60 us at typical
+     - ref_startup at ramp_us of 1 and 1000 at every corner, and at the
+       1 us ramp on 30 mismatch samples at ss_cold
+       (reference_startup_mismatch); the planted fault startup_leg_open,
+       which ties the start-up gate to vss, prints 60 us at typical
 
 3 Review of the model, trim, layout and flow plan
 =================================================
