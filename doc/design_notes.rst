@@ -6,11 +6,13 @@
 dufay-thermo design notes
 =========================
 
-Each note below records a failure met while the first circuit was built, its
-cause and its fix. In sections 1 to 4 every figure is from the schematic, in a
-run of `signoff sim signoff/sensor.toml` made during design on the bench that
-the note names, at the tt corner unless the note names another. Section 5
-covers the comparator layout and names its own runs.
+Each note in sections 1 to 5 records a failure met while the circuit was
+built or drawn, its cause and its fix. In sections 1 to 4 every figure is from
+the schematic, in a run of `signoff sim signoff/sensor.toml` made during design
+on the bench that the note names, at the tt corner unless the note names
+another. Section 5 covers the comparator layout and names its own runs.
+Section 6 gives the reasons and figures of the mismatch rows, and section 7 the
+runs at the crossings of process, supply and passives, each with its command.
 
 1 Comparator
 ============
