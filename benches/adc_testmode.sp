@@ -9,7 +9,7 @@ dufay-thermo test-mode conversion of a forced voltage
 .include convert.inc
 
 .control
-save v(vdd) v(vref_in) v(vforce_in) v(sample) v(done)
+save v(vdd) v(vref_in) v(vforce_in) v(sample) v(done) i(vref_src)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 tran 100n 108u
 
@@ -36,7 +36,25 @@ let code = code + 16 * (bit4 gt half) + 32 * (bit5 gt half) + 64 * (bit6 gt half
 let code = code + 128 * (bit7 gt half) + 256 * (bit8 gt half) + 512 * (bit9 gt half)
 let vlsb = vref_level / 1024
 let error_lsb = abs(code + 0.5 - vin_level / vlsb)
+
+* load on the VREF pin over the frame that ends with done
+let t_start = t_done - 100u
+meas tran iref avg i(vref_src) from=$&t_start to=$&t_done
+let iref_ua = -iref * 1e6
+let qref_pc = -iref * 100u * 1e12
+let iref_out = -i(vref_src)
+let iref_source = (iref_out + abs(iref_out)) / 2
+let iref_sink = (abs(iref_out) - iref_out) / 2
+meas tran qsource integ iref_source from=$&t_start to=$&t_done
+meas tran qsink integ iref_sink from=$&t_start to=$&t_done
+let qref_source_pc = qsource * 1e12
+let qref_sink_pc = qsink * 1e12
+
 print code
 print error_lsb
+print iref_ua
+print qref_pc
+print qref_source_pc
+print qref_sink_pc
 .endc
 .end

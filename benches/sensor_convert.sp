@@ -9,7 +9,7 @@ dufay-thermo conversion of the sensor VBE
 .include convert.inc
 
 .control
-save v(vdd) v(vref_in) v(vref) v(clk) v(sample) v(done) v(d9) i(vsupply)
+save v(vdd) v(vref_in) v(vref) v(clk) v(sample) v(done) v(d9) i(vsupply) i(vref_src)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 save v(xdut.vbe) v(xdut.vin) v(xdut.top)
 save v(xdut.xdac.bottom0) v(xdut.xdac.bottom1) v(xdut.xdac.bottom2) v(xdut.xdac.bottom3)
@@ -48,6 +48,18 @@ let error_lsb = abs(code + 0.5 - vbe_v / vlsb)
 let t_start = t_done - 100u
 meas tran ivdd avg i(vsupply) from=$&t_start to=$&t_done
 let ivdd_ua = -ivdd * 1e6
+
+* load on the VREF pin over the same frame
+meas tran iref avg i(vref_src) from=$&t_start to=$&t_done
+let iref_ua = -iref * 1e6
+let qref_pc = -iref * 100u * 1e12
+let iref_out = -i(vref_src)
+let iref_source = (iref_out + abs(iref_out)) / 2
+let iref_sink = (abs(iref_out) - iref_out) / 2
+meas tran qsource integ iref_source from=$&t_start to=$&t_done
+meas tran qsink integ iref_sink from=$&t_start to=$&t_done
+let qref_source_pc = qsource * 1e12
+let qref_sink_pc = qsink * 1e12
 
 * settling at the end of sampling
 meas tran top_held find v(xdut.top) at=$&t_held
@@ -93,6 +105,10 @@ print vbe_v
 print code
 print error_lsb
 print ivdd_ua
+print iref_ua
+print qref_pc
+print qref_source_pc
+print qref_sink_pc
 print msb_settle_lsb
 print top_settle_lsb
 .endc
