@@ -77,6 +77,11 @@ echo "vbe63 = $&vbe63"
 echo "i27_ua = $&i27_ua"
 echo "largest step from word $&word_worst, smallest step $&smallest_na nA"
 
+* current ratio and VBE of every word, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata trim_curve.txt ratio v(vbe)
+
 * monotonicity
 .include $ROOT/benches/trim_monotonic.inc
 .endc
