@@ -5,7 +5,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON          ?= python3
 
-.PHONY: all netlists layout layout-png convert check crossings clean
+.PHONY: all netlists layout layout-png convert check crossings trim-map trim clean
 
 all: cosim netlists layout
 
@@ -88,6 +88,22 @@ crossings: all
 	    grep -E "^(row|$$bench )" $$log; \
 	  done; \
 	done; exit $$status
+
+# ==============================================================================
+# Trim
+# ==============================================================================
+# trim-map simulates the typical part through signoff and copies the map into
+# trim/ and the word curve into tests/cases/, where both are committed.
+
+TRIM_MAP_RUN := build/signoff/sensor.sim.trim_map/spec/trim_map/tt
+
+trim-map:
+	mkdir -p build/trim
+	signoff sim signoff/sensor.toml trim_map --corner tt --samples 0 -j 3 > build/trim/trim_map.log 2>&1 \
+	  || { cat build/trim/trim_map.log; exit 1; }
+	cat build/trim/trim_map.log
+	cp $(TRIM_MAP_RUN)/vbe_map.csv trim/vbe_map.csv
+	cp $(TRIM_MAP_RUN)/vbe_word_curve.csv tests/cases/vbe_word_curve.csv
 
 clean:
 	rm -rf build
