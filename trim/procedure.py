@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------------------
+# procedure.py    one-point trim of the sensor bias current
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+import pathlib
+from typing import Protocol
+
+from .codefile import read_codes
+from .codemap import CodeMap, thermal_voltage
+
+DEFAULT_WORD = 27
+WORD_MAX = 63
+MID_CODE = 512
+FULL_SCALE_UNITS = 90
+BASE_UNITS = 63
+FLAG_LOW, FLAG_HIGH = -0.5, 63.5
+
+# A test-mode offset beyond 64 LSB, five sigma of the specification's 12 mV
+# comparator offset, means that the force pad was not converted.
+OFFSET_LIMIT_LSB = 64
+
+# A sensor code more than 40 LSB (about 22 C) from the map at the soak is no
+# VBE that a trim can use. The force pad at mid-scale lies about 200 LSB away.
+PLAUSIBLE_LSB = 40
+
+
+class TrimError(ValueError):
+    """A reading that no trim can use."""
+
+
+class Tester(Protocol):
+    def read(self, tm: int, word: int, frames: int) -> pathlib.Path:
+        ...
+
+
+@dataclasses.dataclass
+class TrimResult:
+    offset_lsb: float
+    raw_code: float
+    computed_word: float
+    applied_word: int
+    residual_lsb: float
+    out_of_range: bool
+    words: list
+
+
+def word_for(value, code_map: CodeMap) -> float:
+    """Unclamped word 90 r - 63 for an offset-corrected value at word 27."""
+    volts = (value - code_map.c30) * code_map.vlsb
+    ratio = math.exp(-volts / (code_map.slope_n * thermal_voltage(code_map.soak_c)))
+    return FULL_SCALE_UNITS * ratio - BASE_UNITS
+
+
+def step_lsb(lower_word, code_map: CodeMap) -> float:
+    """VBE step from lower_word to the word above, in LSB."""
+    units = (BASE_UNITS + lower_word + 1) / (BASE_UNITS + lower_word)
+    volts = code_map.slope_n * thermal_voltage(code_map.soak_c) * math.log(units)
+    return volts / code_map.vlsb
+
+
+def clamp(word):
+    return min(max(word, 0), WORD_MAX)
+
+
+def run_trim(tester: Tester, code_map: CodeMap, frames: int = 16) -> TrimResult:
+    """Trim one part at the soak temperature.
+
+    Each reading asks the tester for frames + 1 conversions and drops the
+    first, which follows the change of mode or word. words lists the trim word
+    of every sensor-mode reading in order, starting with 27, and a word is
+    never read twice.
+    """
+    if frames < 1:
+        raise ValueError(f"frames must be 1 or more, not {frames}")
+
+    # converter offset at mid-scale
+    codes = _read(tester, 1, DEFAULT_WORD, frames)
+    for code in codes:
+        if abs(code + 0.5 - MID_CODE) > OFFSET_LIMIT_LSB:
+            raise TrimError(f"test-mode code {code} is not the force pad at mid-scale")
+    offset = _mean(codes) + 0.5 - MID_CODE
+
+    # sensor at the default word
+    means = {}
+    words = []
+
+    def residual(word):
+        if word not in means:
+            kept = _read(tester, 0, word, frames)
+            for code in kept:
+                if abs(code + 0.5 - offset - code_map.c30) > PLAUSIBLE_LSB:
+                    raise TrimError(f"sensor code {code} at word {word} is no plausible VBE "
+                                    f"(map {code_map.c30:.1f} LSB at {code_map.soak_c:g} C)")
+            means[word] = _mean(kept)
+            words.append(word)
+        return means[word] + 0.5 - offset - code_map.c30
+
+    first = residual(DEFAULT_WORD)
+    raw_code = means[DEFAULT_WORD]
+    computed = word_for(first + code_map.c30, code_map)
+    out_of_range = not FLAG_LOW <= computed <= FLAG_HIGH
+
+    # step by one word until the mean crosses c30
+    word = clamp(math.floor(computed + 0.5))
+    error = residual(word)
+    direction = -1 if error > 0 else 1
+    while error != 0:
+        following = word + direction
+        if following != clamp(following):
+            lower = word if word == 0 else word - 1
+            if abs(error) > 0.5 * step_lsb(lower, code_map):
+                out_of_range = True
+            break
+        following_error = residual(following)
+        if following_error == 0 or (following_error > 0) != (error > 0):
+            if abs(following_error) < abs(error):
+                word, error = following, following_error
+            break
+        word, error = following, following_error
+
+    return TrimResult(offset_lsb=offset, raw_code=raw_code, computed_word=computed,
+                      applied_word=word, residual_lsb=error, out_of_range=out_of_range,
+                      words=words)
+
+
+def _read(tester, tm, word, frames):
+    """Codes of one reading after its first done."""
+    path = tester.read(tm, word, frames + 1)
+    reading = read_codes(path)
+    if reading.tm != tm or reading.word != word:
+        raise TrimError(f"{path}: asked for tm {tm} word {word}, "
+                        f"read tm {reading.tm} word {reading.word}")
+    if len(reading.codes) != frames + 1:
+        raise TrimError(f"{path}: {len(reading.codes)} codes where {frames + 1} were asked for")
+    return reading.codes[1:]
+
+
+def _mean(codes):
+    return sum(codes) / len(codes)
