@@ -139,3 +139,11 @@ def _read(tester, tm, word, frames):
 
 def _mean(codes):
     return sum(codes) / len(codes)
+
+
+def worst_corner(residuals):
+    """The corner whose residual in LSB lies farthest from zero, and that residual."""
+    if not residuals:
+        raise ValueError("no residuals to compare")
+    corner = max(residuals, key=lambda name: abs(residuals[name]))
+    return corner, residuals[corner]
