@@ -5,7 +5,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON          ?= python3
 
-.PHONY: all netlists layout layout-png convert check crossings trim-map trim clean
+.PHONY: all netlists layout layout-png convert check crossings trim-map trim trim-mode-change clean
 
 all: cosim netlists layout
 
@@ -104,6 +104,30 @@ trim-map:
 	cat build/trim/trim_map.log
 	cp $(TRIM_MAP_RUN)/vbe_map.csv trim/vbe_map.csv
 	cp $(TRIM_MAP_RUN)/vbe_word_curve.csv tests/cases/vbe_word_curve.csv
+
+# trim runs the procedure on the whole circuit at 30 C and the tester's 1.8 V,
+# a transient for every reading, at each of TRIM_CORNERS in turn. The code
+# files and results stay in build/trim/CORNER/.
+
+TRIM_CORNERS ?= tt
+
+trim: all
+	mkdir -p build/trim
+	@status=0; for corner in $(TRIM_CORNERS); do \
+	  log=build/trim/$$corner.log; \
+	  echo "== trim at $$corner"; \
+	  signoff sim signoff/sensor.toml trim_circuit --corner $$corner --samples 0 \
+	    --at temp=30 --at vdd=1.8 -j 3 > $$log 2>&1 || { status=1; echo "failed: $$log"; }; \
+	  cat $$log; \
+	done; [ $$status = 0 ] && $(PYTHON) benches/trim_circuit/summary.py $(TRIM_CORNERS)
+
+# trim-mode-change converts two frames with TM falling just after sample falls.
+
+trim-mode-change: all
+	mkdir -p build/trim
+	signoff sim signoff/sensor.toml trim_mode_change --corner tt --samples 0 --at temp=30 -j 3 \
+	  > build/trim/mode_change.log 2>&1 || { cat build/trim/mode_change.log; exit 1; }
+	cat build/trim/mode_change.log
 
 clean:
 	rm -rf build

@@ -43,17 +43,48 @@ class Corner:
         return [f".include {self.header}", f".include {self.netlist}"]
 
 
-def fixture(name):
-    """A bench fixture with $ROOT filled in and its cell includes left out.
+# The cells come from the signoff netlist, which holds the extracted views, so
+# the benches' own includes of these files are left out.
+CELL_FILES = {ROOT / "spice" / f"{cell}.spice"
+              for cell in ("reference", "pnp_sensor", "input_mux", "cap_dac", "comparator")}
 
-    The cells come from the signoff netlist, which holds the extracted views,
-    so the fixture's own includes of spice/ would define them twice.
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
+
+
+def fixture(name, params=None, devices=None):
+    """A bench fixture with its includes expanded and $ROOT filled in.
+
+    params replaces the value of each .param line of that name, and devices
+    the whole line of each device of that name. Every one must be found.
     """
+    params = dict(params or {})
+    devices = dict(devices or {})
+    lines = _expand(ROOT / "benches" / name, params, devices)
+    if params or devices:
+        raise SpiceError(f"{name} has no {', '.join([*params, *devices])}")
+    return lines
+
+
+def _expand(path, params, devices):
     lines = []
-    for line in (ROOT / "benches" / name).read_text().splitlines():
-        if re.match(r"\s*\.include\s+\$ROOT/spice/", line, re.IGNORECASE):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in devices:
+            lines.append(devices.pop(fields[0].lower()))
             continue
-        lines.append(line.replace("$ROOT", str(ROOT)))
+        line = line.replace("$ROOT", str(ROOT))
+        include = INCLUDE.match(line)
+        if include:
+            target = (path.parent / include.group(1).strip("'\"")).resolve()
+            if target not in CELL_FILES:
+                lines += _expand(target, params, devices)
+            continue
+        param = PARAM.match(line)
+        if param and param.group(1) in params:
+            lines.append(f".param {param.group(1)} = {params.pop(param.group(1))}")
+            continue
+        lines.append(line)
     return lines
 
 

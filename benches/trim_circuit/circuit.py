@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------
+# circuit.py    whole-circuit readings for the trim benches
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
+
+import spice_run
+from trim.codefile import write_codes
+
+# frame timing of convert.inc and clocks.inc
+RESET_US = 8
+FRAME_US = 100
+
+BITS = 10
+PROBES = ["v(vdd)", "v(done)"] + [f"v(code{bit})" for bit in range(BITS)]
+
+
+def deck(corner, tm, word, frames, devices=None, probes=()):
+    """One transient of frames conversions, as convert.inc wires the tester."""
+    names = " ".join([*PROBES, *probes])
+    lines = ["dufay-thermo whole-circuit reading"]
+    lines += corner.includes()
+    lines += [
+        f".param tm = {tm}",
+        ".param vin_frac = 0.5",
+        ".param clk1_delay = 45n",
+    ]
+    lines += spice_run.fixture("convert.inc", {"trim_word": word}, devices)
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        f"save {names}",
+        f"tran 100n {RESET_US + frames * FRAME_US}u",
+        f"wrdata waves.txt {names}",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def waves(folder, probes=()):
+    """Rows of time and every probe."""
+    return spice_run.read_columns(pathlib.Path(folder) / "waves.txt", 1 + len(PROBES) + len(probes))
+
+
+def falling_edges(rows, column):
+    """Times at which a probe falls through half the supply, with the row before each."""
+    edges = []
+    for index, (before, after) in enumerate(zip(rows, rows[1:])):
+        half = after[1] / 2
+        if before[column] >= half > after[column]:
+            share = (before[column] - half) / (before[column] - after[column])
+            edges.append((before[0] + share * (after[0] - before[0]), index, share))
+    return edges
+
+
+def done_codes(rows):
+    """The code held at every falling edge of done."""
+    codes = []
+    for time, index, share in falling_edges(rows, 2):
+        before, after = rows[index], rows[index + 1]
+        half = after[1] / 2
+        levels = [b + share * (a - b) for b, a in zip(before[3:3 + BITS], after[3:3 + BITS])]
+        codes.append(sum(1 << bit for bit, level in enumerate(levels) if level > half))
+    return codes
+
+
+class CircuitTester:
+    """Tester of the whole circuit, a new transient for every reading."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = pathlib.Path(folder)
+        self.count = 0
+
+    def read(self, tm, word, frames):
+        self.count += 1
+        name = f"reading{self.count:02d}_tm{tm}_word{word:02d}"
+        run_folder = self.corner.folder / name
+        spice_run.run(deck(self.corner, tm, word, frames), "reading", run_folder)
+        codes = done_codes(waves(run_folder))
+        if len(codes) != frames:
+            raise spice_run.SpiceError(f"{run_folder}: {len(codes)} frames done, {frames} expected")
+        path = self.folder / f"{name}.codes"
+        write_codes(path, tm, word, codes)
+        print(f"{name}: codes {' '.join(map(str, codes))}", flush=True)
+        return path
