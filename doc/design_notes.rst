@@ -13,6 +13,8 @@ on the bench that the note names, at the tt corner unless the note names
 another. Section 5 covers the comparator layout and names its own runs.
 Section 6 gives the reasons and figures of the mismatch rows, and section 7 the
 runs at the crossings of process, supply and passives, each with its command.
+Section 9 covers the trim procedure and the map, with the figures of
+`make trim`.
 
 1 Comparator
 ============
@@ -629,3 +631,134 @@ at every crossing.
      - 1.797
      - 1.782
      - 1.762
+
+9 Trim procedure
+================
+
+The trim procedure and the code-to-temperature map are Python in trim/. The
+map of the typical part (trim/vbe_map.csv) is written by
+scripts/gen_trim_map.py, which runs as the command bench trim_map. `make
+trim-map` runs that bench through signoff at tt without mismatch and copies
+the map into trim/ and the curve of VBE against word at 30 C into tests/cases/.
+The bench takes the kit's models and the cells from signoff, as every row
+does, so the map has no model line of its own to drift from theirs. It sweeps
+reference, pnp_sensor and input_mux with the DAC's load at word 27 over 0 to
+70 C in steps of 0.5 C, stores every degree, and checks the stored table
+against the points between. It also sweeps the 64 words at 30 C for the slope
+n. The figures of that run (`make trim-map`, tt at 1.8 V, schematic, 19 s)
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Unit
+   * - c30, value at 30 C and word 27 (VBE 0.69267 V)
+     - 709.291
+     - LSB
+   * - VBE at 0 C and at 70 C
+     - 0.74648, 0.61898
+     - V
+   * - slope n, (VBE(63) - VBE(0)) / ((kT/q) ln 2) at 30 C
+     - 1.0146
+     - 
+   * - step from word 0 to 1, and from 62 to 63
+     - 0.427, 0.220
+     - LSB
+   * - largest error of interpolating the stored table
+     - 0.0001
+     - C
+
+9.1 The map's slope was written as a numpy expression
+-----------------------------------------------------
+The first map held the line slope_n = np.float64(1.0146...), the printed form
+of a numpy scalar, which load_map refuses as no number. The generator now
+converts every setting to a plain float before it writes it.
+
+9.2 The card's slope does not miss by 0.3 LSB
+---------------------------------------------
+The test of a part 9 LSB off, built from the typical part's own VBE against
+word at 30 C, must leave under 0.3 LSB at the formula's word with the measured
+n, and more with n = nf (1.0). The measured n of pnp_05v5_W3p40L3p40 is only
+1.5% above nf, and with nf the formula's word still leaves 0.24 LSB at +9 LSB
+and 0.14 LSB at -9 LSB. That case stays in the tests as an expected failure.
+A further test reads the curve at the unrounded word, where the measured n
+leaves 0.008 LSB and nf leaves 0.12 to 0.14 LSB, so a slope taken from the
+card is still caught.
+
+9.3 Known answers read through a 16-frame dither
+------------------------------------------------
+The tests convert a simulated part with an even dither across one LSB, which
+resolves the mean of 16 frames to 1/32 LSB. A known answer typed from such a
+run (77.053 for a part 12 LSB low) missed the formula's 77.042, and a crossing
+0.05 LSB from its word read 0.10 LSB. The known answers are now typed from the
+formula alone, and the tests that need hundredths of an LSB convert 256
+frames. Note that 16 noiseless frames cannot tell which of two straddling
+words is nearer when their means differ by less than about 0.03 LSB.
+
+9.4 Two checks that no test covered
+-----------------------------------
+Each check of the procedure, the map and the code files was broken in turn in
+a scratch copy of the package (22 slips, among them a flipped sign, n left out
+or doubled, the stepping past the clamp, the crossing word always kept and the
+first done kept), and the tests were run on each. Three slips passed every
+test. Clearing the flag of a formula's word outside -0.5 to 63.5 went unseen,
+because every flagged case also ended more than half a step from c30 at the
+end of the range. A file cut inside its last code keeps its count of codes and
+reads back with a short code (71 for 712), and no test removed the final
+newline that the reader requires. Both are now tested. The third slip
+reverses the map's interpolation into an equal form and changes nothing.
+
+9.5 Figures of make trim
+------------------------
+`make trim` runs the procedure on the whole circuit through signoff (`signoff
+sim signoff/sensor.toml trim_circuit --corner tt --samples 0 --at temp=30 --at
+vdd=1.8 -j 3`), with the schematics of the other four blocks and the extracted
+comparator. Every reading is a new transient of three frames, whose first is
+dropped, so the two kept frames are averaged. The final run took 12 min 52 s
+for three readings, and its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Unit
+   * - offset, test mode at VREF/2 (codes 513, 513, 513)
+     - 1.5
+     - LSB
+   * - raw code at word 27 (codes 710, 710, 710)
+     - 710
+     - 
+   * - computed word, 90 r - 63
+     - 27.971
+     - 
+   * - words read in sensor mode
+     - 27, 28
+     - 
+   * - applied word
+     - 27
+     - 
+   * - residual against c30
+     - -0.291 (0.157 C)
+     - LSB
+   * - out of range
+     - no
+     - 
+
+The transistors are noiseless, so every frame of a reading gives the same
+code and each mean is a whole code. The residual is therefore known only to
+within one LSB, and the stepping moves the word until the code changes. Word
+28 read 711, a residual of +0.709 LSB, so word 27 is the nearer and was kept.
+`make trim TRIM_CORNERS="tt ss_cold ff_hot"` trims each process corner at
+30 C and 1.8 V and prints the worst residual. Only tt was run.
+
+`make trim-mode-change` converts two frames with TM falling 1 us after sample
+falls (`signoff sim signoff/sensor.toml trim_mode_change --corner tt --samples
+0 --at temp=30 -j 3`, schematics with the extracted comparator, 2 min 8 s).
+TM fell 0.998 us after sample, the first done held 513, the force pad, and the
+second held 710, the VBE code of the trim's reading at word 27. That first
+done is why the procedure drops the first conversion after every change.

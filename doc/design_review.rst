@@ -43,7 +43,8 @@ signoff/pending.
        conversions refined by stepping the word, CT of 60 fF or more, budget
        restated as bounded terms plus 3 sigma of noise (2.15 C).
      - model_trim, not built (pending: sensor:spec:temperature_error); CT is
-       80 fF in the comparator
+       80 fF in the comparator. A known answer of the map tests reads a
+       +0.5 LSB offset error as 0 C at 30 C and 0.035 C at 70 C.
    * - R3
      - At ss, 1.7 V and 0 C a minimum PMOS passing 1.0 V leaves the 5.75 pF
        MSB unsettled after 6.15 us.
@@ -72,15 +73,21 @@ signoff/pending.
      - The first done after a change of TM or of the word is discarded, the
        word is clamped to 0 to 63 with an out-of-range flag, and implausible
        codes are rejected.
-     - trim procedure not built (pending: trim_targets)
+     - Known-answer trim cases at +12 and -12 LSB (words 0 and 63, flagged),
+       a rejected sensor code of 512 and a dropped first done in every
+       reading. In `make trim-mode-change` the first done after TM falls
+       holds 513 and the second the VBE code.
    * - R7
      - A trim slope taken from the card's nf overcorrects a part that is
        9 LSB off by up to 0.8 LSB.
      - moderate
-     - The slope is the device's own, from trim_range at typical, stored with
-       the map.
-     - trim procedure not built (pending: trim_targets); trim_range prints
-       vbe0 and vbe63
+     - The slope is the device's own, from the word sweep of reference and
+       pnp_sensor at typical and 30 C, stored with the map.
+     - trim_map stores n = 1.0146, and a part 9 LSB either way on the
+       device's own curve trims to under 0.3 LSB. The same case with n = nf also
+       stays under 0.3 LSB (0.24 LSB) and is kept as an expected failure,
+       and reading the curve at the unrounded word tells the two slopes
+       apart (0.008 against 0.12 LSB).
    * - R8
      - Planted faults rerun their row at every corner, which pushes the run
        past its CPU budget.
@@ -126,9 +133,9 @@ what was found and what covers it now.
 The plan of the comparator layout, the model, the trim procedure and the logic
 flow was reviewed after the first circuit had landed, by reading and by hand
 calculation against the landed netlists. Each finding below carries a case
-that failed, and the plan was changed. No limit was eased. The model, the trim
-procedure and the flow are not built yet, so each finding names the key of
-signoff/pending under which its part stands until then.
+that failed, and the plan was changed. No limit was eased. Where the model or
+the flow is not built yet, the finding names the key of signoff/pending under
+which its part stands until then.
 
 .. list-table::
    :header-rows: 1
@@ -173,10 +180,15 @@ signoff/pending under which its part stands until then.
      - Every stepped word is clamped to 0 to 63. Stepping stops at either end
        and flags the part only if its mean is still more than half a step
        from the target.
-     - not built (pending: trim_targets)
+     - Known-answer trim cases at both ends. Parts at 90 r - 63 = 63.3 and
+       -0.3 stay at 63 and 0 unflagged, parts at 63.6 and -0.6 are flagged,
+       and parts that step into an end more than half a step short are
+       flagged.
    * - R13
      - Keeping the first word past the target leaves up to a full step
        (0.23 C) against the budget's half step.
      - moderate
      - Of the two words whose means straddle the target, the nearer is kept.
-     - not built (pending: trim_targets)
+     - Known-answer trim cases crossing 0.2 of a word from the nearer word,
+       stepping up and down, each keeping the new word once and the previous
+       word once
