@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# config.mk    OpenROAD flow settings of sar_control
+# ------------------------------------------------------------------------------
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export DESIGN_NAME        = sar_control
+export DESIGN_NICKNAME    = sar_control
+export PLATFORM           = sky130hd
+export SYNTH_HDL_FRONTEND = slang
+
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/sar_control.sv)
+export SDC_FILE      = $(FLOW_DIR)/sar_control.sdc
+
+# ==============================================================================
+# Corners
+# ==============================================================================
+# The kit has no Liberty at 1.7 V or 1.9 V, so the slow corner is ss at 1.60 V
+# and the fast one ff at 1.95 V, both beyond the supply range. Both are taken
+# at -40 C, below the temperature range, because a register and three gates
+# were 2% slower there than at 100 C at 1.60 V, and 5% faster at 1.95 V.
+
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# The final timing has a 5% derate that the SDC does not, so hold is repaired
+# with some margin.
+export HOLD_SLACK_MARGIN = 0.1
+
+# ==============================================================================
+# Floorplan
+# ==============================================================================
+
+export CORE_UTILIZATION = 30
+
+# ==============================================================================
+# Route
+# ==============================================================================
+# The stock global route step redefines the clock without its waveform once it
+# has repaired, which moves the falling edge to half the period. The SDC is
+# read again after that step.
+
+export POST_GLOBAL_ROUTE_TCL = $(SDC_FILE)
