@@ -91,3 +91,14 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic flow
+# ==============================================================================
+# The SAR control through the stock OpenROAD flow into build/flow, then timed
+# at both Liberty corners once routed.
+
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
