@@ -13,6 +13,7 @@ on the bench that the note names, at the tt corner unless the note names
 another. Section 5 covers the comparator layout and names its own runs.
 Section 6 gives the reasons and figures of the mismatch rows, and section 7 the
 runs at the crossings of process, supply and passives, each with its command.
+Section 10 covers the OpenROAD flow of the SAR control and names its own runs.
 
 1 Comparator
 ============
@@ -629,3 +630,136 @@ at every crossing.
      - 1.797
      - 1.782
      - 1.762
+
+
+10 Logic flow
+=============
+
+The SAR control is taken through the stock OpenROAD flow of the kit's sky130hd
+platform (sky130_fd_sc_hd cells) by flow/run.sh, which `make flow` and the
+bench sar_flow run. The flow builds into build/flow from an empty folder on
+three cores. Synthesis gives 26 registers (sky130_fd_sc_hd__dfrtn_1), every one
+on the falling edge of clk with the asynchronous reset, and 98 other cells.
+The block is placed in a die of 67.4 um by 67.4 um, and its cells fill 40% of
+the core. No tie cell is left in the netlist, so no placement padding is
+set for conb_1, which breaks npc.2 beside some cells. The script stops if one
+appears.
+
+Once routed, the netlist is timed in OpenSTA with the parasitics that OpenRCX
+extracts from the routed database, the clock propagated through the built tree
+and a 5% derate on cells and nets (0.95 early, 1.05 late). Each corner is
+loaded alone. The kit has no sky130_fd_sc_hd Liberty at 1.7 V or 1.9 V, so both
+corners lie beyond the supply range. Both are taken at -40 C, because a
+register and three gates were 2% slower there than at 100 C at 1.60 V, and 5%
+faster at 1.95 V. The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 20 20
+
+   * - Corner
+     - Liberty
+     - Supply
+     - Temperature
+   * - slow
+     - sky130_fd_sc_hd__ss_n40C_1v60
+     - 1.60 V
+     - -40 C
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - 1.95 V
+     - -40 C
+
+Both corners read the one set of parasitics that the flow extracts, because the
+platform has extraction rules for a single corner. Four drivers carry none: the
+unused sum outputs of three half adders and the clock tree's dummy load, none
+of which drives a pin. The flow repairs at both corners with a hold margin of
+0.1 ns, because the derate is not in the SDC, and it found no setup or hold
+violation to repair.
+
+The SDC counts every port budget from the edges of clk at its port. The
+budgets are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Port
+     - Budget
+     - Reason
+   * - clk
+     - 6250 ns period, high from 0 to 100 ns
+     - 160 kHz, and every register takes the fall
+   * - cmp
+     - settled 35 to 64 ns after the rise
+     - clk1 rises 35 to 60 ns after clk, and the decision follows within 4 ns
+   * - rst_n
+     - released 1000 to 5150 ns after the fall
+     - The host must release the reset in the low phase, at least 1 us from
+       either edge of clk, as the conversion benches do.
+   * - sample, dac, code, done
+     - settled within 10 ns of the fall, and not moved before 64 ns after the
+       rise
+     - The DAC settles in the low phase and must hold until cmp has settled.
+   * - every input and output
+     - 1 ns edges, 10 fF load
+     - The benches' sources, and two gates of the DAC's switch drivers with
+       their wiring
+
+The whole-circuit benches move the DAC about 2.5 ns after the fall (bridge and
+cosimulation delays) and find the MSB within 0.002 LSB 1 ns before the next
+rise (note 2.4), so 10 ns of the 6.15 us low phase is given to the logic.
+
+The figures below are from `signoff sim signoff/sensor.toml sar_flow -j 3`
+(routed netlist, extracted parasitics). `signoff run signoff/sensor.toml
+--only spec -j 3` gave the same three figures, and `make flow` the same
+database bit for bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - Figure
+     - slow
+     - fast
+     - Limit
+     - Worst path
+   * - setup slack
+     - 7.110 ns
+     - 8.989 ns
+     - at least 0
+     - dac[3] register to its output port
+   * - hold slack
+     - 0.743 ns
+     - 0.243 ns
+     - at least 0
+     - count[0] register to itself through one inverter
+   * - route violations
+     - 0
+     -
+     - at most 0
+     - one routed database
+
+The bench prints the worst of both corners, setup_slack_ns = 7.1097,
+hold_slack_ns = 0.2429 and route_violations = 0, and the rows
+logic_setup_slack, logic_hold_slack and logic_routing are met. The output path
+spends 1.2 ns in the clock tree, 1.0 ns in the register and 0.6 ns in the port
+buffer (the clkdlybuf4s15_1 that the stock port buffering chose). At the slow
+corner cmp has 34.1 ns of setup slack, and rst_n 1100 ns of recovery and
+999 ns of removal slack. The outputs hold for 36.8 ns beyond the decision at
+the fast corner. The detailed router left 39, 15, 39 and 0 violations after its
+four iterations, and check_antennas found none. The flow took 87 s and the
+whole bench 90 s on three cores shared with other work, and the spec check
+with it took 1078 s.
+
+10.1 The falling edge moved to half the period after global routing
+-------------------------------------------------------------------
+The stock global route step writes a reference SDC with a shorter period and
+then creates the clock again from its period alone, so every SDC from the
+global route on lost the 100 ns high phase. The flow's own final report timed
+the outputs against a fall at 3125 ns and gave a worst setup slack of
+-3017.69 ns. config.mk now has the SDC read again after that step
+(POST_GLOBAL_ROUTE_TCL), and every later SDC keeps the waveform. In that
+trial, which placed at a density of 0.5, the script's figures were the same
+before and after the fix, because it reads the committed SDC and the router
+does not use timing.
