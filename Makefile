@@ -131,3 +131,14 @@ trim-mode-change: all
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic flow
+# ==============================================================================
+# The SAR control through the stock OpenROAD flow into build/flow, then timed
+# at both Liberty corners once routed.
+
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
