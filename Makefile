@@ -5,7 +5,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON          ?= python3
 
-.PHONY: all netlists layout layout-png convert check crossings trim-map trim trim-mode-change clean
+.PHONY: all netlists layout layout-png convert check datasheet-plots crossings trim-map trim trim-mode-change clean
 
 all: cosim netlists layout
 
@@ -59,6 +59,16 @@ check: all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# ==============================================================================
+# Datasheet plots
+# ==============================================================================
+# Made from the run folders of the last `signoff run signoff/sensor.toml`,
+# which `make check` leaves in build/signoff/sensor. The PNGs in doc/ are
+# committed.
+
+datasheet-plots: scripts/plot_datasheet.py
+	$(PYTHON) $< build/signoff/sensor doc
 
 # ==============================================================================
 # Crossings
