@@ -1,0 +1,137 @@
+model comparator offset in the converter's input network
+* ------------------------------------------------------------------------------
+* converter_offset.sp    comparator offset by binary search behind the DAC
+* ------------------------------------------------------------------------------
+
+.include @HEADER@
+.include @NETLIST@
+
+.param clk1_delay = 45n
+.param rpin       = 100
+.param rlogic     = 1k
+.param t_release  = 3.227u
+.param code       = 512
+.param vshift     = 0
+
+.include $ROOT/benches/clocks.inc
+
+* ==============================================================================
+* Supply, reference and input
+* ==============================================================================
+* The DAC holds code from the end of sampling. vin is code x VLSB plus vshift,
+* so the top plate settles at vref + k vshift and vshift is the offset referred
+* to the sampled input, Vos/k.
+
+vsupply vdd 0 {vdd}
+vref_src vref_in 0 {vref}
+rref vref_in vref {rpin}
+vin vin 0 {code * vref / 1024 + vshift}
+vsample sample_in 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
+rsample sample_in sample {rlogic}
+
+vd9 d9 0 {vdd * (floor(code / 512) - 2 * floor(code / 1024))}
+vd8 d8 0 {vdd * (floor(code / 256) - 2 * floor(code / 512))}
+vd7 d7 0 {vdd * (floor(code / 128) - 2 * floor(code / 256))}
+vd6 d6 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
+vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vd4 d4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vd3 d3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vd1 d1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vd0 d0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+
+* ==============================================================================
+* DAC and comparator as wired in thermo_top
+* ==============================================================================
+
+xdac vdd 0 vin vref sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 top cap_dac
+xcomparator vdd 0 clk clk1 vref top cmp comparator
+
+* flip-flop input of the SAR control
+ccmp cmp 0 2f
+
+* The default tolerances let the latch settle the wrong way in one step.
+.option reltol=1e-4 trtol=1
+
+* ==============================================================================
+* Search
+* ==============================================================================
+* Each temperature is searched at its own code, the sensor's code there. The
+* first decision falls in sampling and the second on the floating top plate.
+* cmp is read from the last point before the second falling edge of clk,
+* against vdd/2, and the offset is the vshift at which cmp turns high. The
+* first search spans @WINDOW_MV@ mV either side of zero, the later ones
+* @NEAR_MV@ mV either side of its result, because drift and code move the
+* offset far less than mismatch does. reset rereads the deck and restores the
+* corner's temperature, so the temperature is set again after every reset. A
+* search whose crossing lies outside its window stops the run. The time step
+* is limited to 100 ns, which gave the same offset as 5 ns in half the time.
+.control
+compose temps values @TEMPS@
+compose codes values @CODES@
+let pass = 0
+let low = 0
+let high = 0
+let low_start = 0
+let high_start = 0
+let middle = 0
+let steps = 0
+let step_count = 0
+let offset_first = 0
+let result = 0
+let temperature = 0
+let code_now = 0
+
+while pass < length(temps)
+  let temperature = temps[pass]
+  let code_now = codes[pass]
+  alterparam code = $&code_now
+  if pass eq 0
+    let low = -@WINDOW_MV@ / 1000
+    let high = @WINDOW_MV@ / 1000
+    let step_count = @STEPS_WIDE@
+  else
+    let low = offset_first - @NEAR_MV@ / 1000
+    let high = offset_first + @NEAR_MV@ / 1000
+    let step_count = @STEPS_NEAR@
+  end
+  let low_start = low
+  let high_start = high
+
+  let steps = 0
+  while steps < step_count
+    let middle = (low + high) / 2
+    alterparam vshift = $&middle
+    reset
+    option temp = $&temperature
+    tran 1n 9.47u 0 100n
+    let last = length(v(cmp)) - 1
+    let half = v(vdd)[last] / 2
+    if v(cmp)[last] gt half
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy all
+    let steps = steps + 1
+  end
+
+  if low eq low_start
+    echo "converter_offset: cmp was high over the whole window at $&temperature C"
+    quit 1
+  end
+  if high eq high_start
+    echo "converter_offset: cmp was low over the whole window at $&temperature C"
+    quit 1
+  end
+
+  let result = 1000 * (low + high) / 2
+  if pass eq 0
+    let offset_first = (low + high) / 2
+  end
+  echo "input_offset_mv[$&temperature,$&code_now] = $&result"
+  let pass = pass + 1
+end
+.endc
+
+.end

@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------
+# spice.py    ngspice decks from templates, runs and figures
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "benches" / "model"
+CELLS = ("reference", "pnp_sensor", "input_mux", "cap_dac", "comparator")
+
+# ngspice settings of every run folder. A .spiceinit in the folder replaces the
+# one that signoff keeps, so the settings that the kit's models need are repeated.
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+"""
+
+PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.,\[\]-]*)\s*=\s*(\S+)\s*$")
+FAILURES = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*\btimestep too small"
+                      r"|.*\bno such vector|.*\bsingular matrix)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """A block run failed, or its log lacks a figure."""
+
+
+# ==============================================================================
+# Run setting
+# ==============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    corner: str
+    vdd: float
+    temp: float
+    vref: float
+    seed: int | None
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+
+    @classmethod
+    def from_environment(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                     "SIGNOFF_VREF", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_DIR")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("not set: " + " ".join(missing))
+        seed = environ.get("SIGNOFF_SEED", "")
+        setting = cls(corner=environ["SIGNOFF_CORNER"],
+                      vdd=float(environ["SIGNOFF_VDD"]),
+                      temp=float(environ["SIGNOFF_TEMP"]),
+                      vref=float(environ["SIGNOFF_VREF"]),
+                      seed=int(seed) if seed else None,
+                      header=pathlib.Path(environ["SIGNOFF_HEADER"]),
+                      netlist=pathlib.Path(environ["SIGNOFF_NETLIST"]),
+                      folder=pathlib.Path(environ["SIGNOFF_DIR"]))
+        for path in (setting.header, setting.netlist, setting.folder):
+            if not path.exists():
+                raise SimulationError(f"missing: {path}")
+        return setting
+
+
+# ==============================================================================
+# Deck text
+# ==============================================================================
+
+def expand(path, cells=CELLS):
+    """Text of a fixture with its includes inlined.
+
+    The leaf cells come from the signoff netlist, so includes of their files
+    are dropped. A whole deck (.sp) loses its title line and .end.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing fixture: {path}")
+    leaves = {(ROOT / "spice" / f"{cell}.spice").resolve() for cell in cells}
+    lines = path.read_text().splitlines()
+    if path.suffix == ".sp":
+        lines = [line for line in lines[1:] if line.strip().lower() != ".end"]
+
+    text = []
+    for line in lines:
+        line = line.replace("$ROOT", str(ROOT))
+        match = INCLUDE.match(line)
+        if not match:
+            text.append(line)
+            continue
+        target = pathlib.Path(match.group(1))
+        if not target.is_absolute():
+            target = path.parent / target
+        if target.resolve() in leaves:
+            continue
+        text.append(f"* from {target.resolve().relative_to(ROOT)}")
+        text.append(expand(target, cells))
+    return "\n".join(text)
+
+
+def render(template, values):
+    """Deck text from a template under benches/model, placeholders filled."""
+    path = TEMPLATES / template
+    if not path.is_file():
+        raise SimulationError(f"missing template: {path}")
+    text = path.read_text()
+
+    def fill(match):
+        name = match.group(1)
+        if name not in values:
+            raise SimulationError(f"{template}: no value for @{name}@")
+        return str(values[name])
+
+    text = PLACEHOLDER.sub(fill, text)
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match and match.group(1).startswith("$ROOT/benches/"):
+            target = ROOT / match.group(1)[len("$ROOT/"):]
+            lines.append(f"* from {target.relative_to(ROOT)}")
+            lines.append(expand(target))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def standard_values(setting):
+    return {"HEADER": setting.header, "NETLIST": setting.netlist}
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def parse_figures(text):
+    """name = number lines of an ngspice log; a value that is no number raises."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SimulationError(f"unparsed figure line: {line.strip()}") from None
+        if not math.isfinite(number):
+            raise SimulationError(f"figure is not finite: {line.strip()}")
+        figures[name] = number
+    return figures
+
+
+def check_log(text, name):
+    for line in text.splitlines():
+        if FAILURES.match(line):
+            raise SimulationError(f"{name}: {line.strip()}")
+
+
+def run(setting, name, deck, expect=(), timeout=1800):
+    """Write the deck into the run folder, run ngspice there, return its figures."""
+    folder = setting.folder
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: no result within {timeout} s") from None
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    check_log(result.stdout, name)
+    figures = parse_figures(result.stdout)
+    missing = [figure for figure in expect if figure not in figures]
+    if missing:
+        raise SimulationError(f"{name}: no figure {', '.join(missing)} in {log_path}")
+    return figures
