@@ -173,18 +173,20 @@ def run(setting, name, deck, expect=(), timeout=1800):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    # Figures are read from stdout alone, because ngspice's notes on stderr
+    # land inside buffered stdout lines when both share one pipe.
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                 text=True, timeout=timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice not found") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: no result within {timeout} s") from None
-    log_path.write_text(result.stdout)
+    log_path.write_text(result.stdout + "\n* stderr\n" + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    check_log(result.stdout, name)
+    check_log(result.stdout + "\n" + result.stderr, name)
     figures = parse_figures(result.stdout)
     missing = [figure for figure in expect if figure not in figures]
     if missing:
