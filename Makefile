@@ -5,7 +5,8 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON          ?= python3
 
-.PHONY: all netlists layout layout-png convert check crossings trim-map trim trim-mode-change clean
+.PHONY: all netlists layout layout-png convert check crossings trim-map trim trim-mode-change \
+        trim-model clean
 
 all: cosim netlists layout
 
@@ -128,6 +129,23 @@ trim-mode-change: all
 	signoff sim signoff/sensor.toml trim_mode_change --corner tt --samples 0 --at temp=30 -j 3 \
 	  > build/trim/mode_change.log 2>&1 || { cat build/trim/mode_change.log; exit 1; }
 	cat build/trim/mode_change.log
+
+# ==============================================================================
+# Model
+# ==============================================================================
+# trim-model trims the model of the typical part at 30 C and 1.8 V, with its
+# block runs at tt and no mismatch, and shows the trim figures.
+
+MODEL_TRIM_RUN := build/signoff/sensor.sim.model_trim/spec/model_trim/tt
+TRIM_FIGURES   := trim_offset_lsb trim_raw_code trim_word_computed trim_word_applied trim_residual_lsb
+
+trim-model:
+	mkdir -p build/model
+	signoff sim signoff/sensor.toml model_trim --corner tt --samples 0 -j 1 > build/model/trim_model.log 2>&1 \
+	  || { cat build/model/trim_model.log; exit 1; }
+	@for name in $(TRIM_FIGURES); do \
+	  grep -E "^$$name = " $(MODEL_TRIM_RUN)/command.log || { echo "no $$name in $(MODEL_TRIM_RUN)/command.log"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build
