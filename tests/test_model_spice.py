@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# test_model_spice.py    block-run decks, logs and their failures
+# ------------------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from model import blocks, spice
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
+
+
+@pytest.fixture
+def setting(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return spice.Setting(corner="tt", vdd=1.8, temp=27.0, vref=1.0, seed=None,
+                         header=header, netlist=netlist, folder=folder)
+
+
+def run_case(setting, name, expect=()):
+    return spice.run(setting, name, (CASES / f"{name}.sp").read_text(), expect=expect,
+                     timeout=60)
+
+
+# ==============================================================================
+# Logs
+# ==============================================================================
+
+def test_garbled_figure_raises():
+    with pytest.raises(spice.SimulationError, match="unparsed"):
+        spice.parse_figures((CASES / "garbled_figure.log").read_text())
+
+
+def test_offset_search_without_a_temperature_raises(setting, monkeypatch):
+    log = (CASES / "offset_missing.log").read_text()
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: spice.parse_figures(log))
+    with pytest.raises(spice.SimulationError, match="no offset"):
+        blocks.input_offset(setting, {30: 709, 0: 764, 70: 633}, blocks.SEARCH_CORNER)
+
+
+def test_offset_search_reads_every_temperature(setting, monkeypatch):
+    log = (CASES / "garbled_figure.log").read_text().replace("-1.5y375", "-1.59375")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: spice.parse_figures(log))
+    offsets = blocks.input_offset(setting, {30: 709, 0: 764, 70: 633}, blocks.SEARCH_CORNER)
+    assert offsets == pytest.approx([-1.45312e-3, -1.71875e-3, -1.59375e-3])
+
+
+def test_non_finite_figure_raises():
+    with pytest.raises(spice.SimulationError):
+        spice.parse_figures("noise_mv = nan\n")
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def test_run_returns_the_printed_figure(setting):
+    figures = run_case(setting, "prints", expect=("attenuation",))
+    assert figures["attenuation"] == pytest.approx(0.98)
+    assert "num_threads=1" in (setting.folder / ".spiceinit").read_text()
+
+
+def test_run_that_quits_raises(setting):
+    with pytest.raises(spice.SimulationError, match="exited with 1"):
+        run_case(setting, "quits")
+
+
+def test_run_with_an_ngspice_error_raises(setting):
+    with pytest.raises(spice.SimulationError, match="invalid"):
+        run_case(setting, "missing_vector", expect=("attenuation",))
+
+
+def test_run_without_its_figure_raises(setting):
+    with pytest.raises(spice.SimulationError, match="no figure attenuation"):
+        run_case(setting, "silent", expect=("attenuation",))
+
+
+def test_missing_environment_raises(tmp_path):
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
+        spice.Setting.from_environment({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8",
+                                        "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.0",
+                                        "SIGNOFF_NETLIST": str(tmp_path),
+                                        "SIGNOFF_DIR": str(tmp_path)})
+
+
+# ==============================================================================
+# Deck text
+# ==============================================================================
+
+def test_conversion_deck_takes_its_cells_from_the_netlist(setting):
+    deck = spice.render("sensor_convert.sp", dict(spice.standard_values(setting), TEMP=70))
+    assert "$ROOT" not in deck
+    assert ".subckt thermo_top" in deck
+    assert "sar_control_cosim.so" in deck
+    for cell in spice.CELLS:
+        assert f"{cell}.spice" not in [line.split()[-1] for line in deck.splitlines()
+                                       if line.lower().startswith(".include")]
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes == [f".include {setting.header}", f".include {setting.netlist}"]
+    assert deck.count("\n.end\n") == 1 and ".temp 70" in deck
+
+
+def test_fixture_deck_drops_the_leaf_includes(setting):
+    values = dict(spice.standard_values(setting), SUPPLIES="1.8", TEMP_REFERENCE=30,
+                  WORDS="27", TEMP_START=0, TEMP_STOP=70, TEMP_STEP=10)
+    deck = spice.render("sensor_dc.sp", values)
+    assert "xsensor" in deck and "reference.spice" not in deck
+    assert not spice.PLACEHOLDER.search(deck)
+
+
+def test_unfilled_placeholder_raises(setting):
+    with pytest.raises(spice.SimulationError, match="@SUPPLIES@"):
+        spice.render("sensor_dc.sp", spice.standard_values(setting))
