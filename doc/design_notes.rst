@@ -13,6 +13,8 @@ on the bench that the note names, at the tt corner unless the note names
 another. Section 5 covers the comparator layout and names its own runs.
 Section 6 gives the reasons and figures of the mismatch rows, and section 7 the
 runs at the crossings of process, supply and passives, each with its command.
+Section 8 covers the model of the sensor and converter, the failures met
+while it was built and its figures.
 
 1 Comparator
 ============
@@ -629,3 +631,296 @@ at every crossing.
      - 1.797
      - 1.782
      - 1.762
+
+
+8 Model
+=======
+
+The model in model/ gives the sensor's VBE and the converter's code from
+equations whose parameters come from block runs at the bench's own corner and
+mismatch sample. The sensor is
+
+    VBE(T, w) = VG - (VG - VBE(Tr, w)) T/Tr - (XTI - m)(kT/q) ln(T/Tr)
+
+    VBE(Tr, w) = VBE(Tr, 27) + n (kT/q) ln(I(w)/I(27)),  Tr = 303.15 K
+
+and the converter is
+
+    code = floor((VBE - Vos(T)/k + noise)/VLSB),  clamped to 0..1023,  VLSB = VREF/1024
+
+where Vos is the comparator offset as comp_offset defines it (inp - inn at
+which out goes high), k = Ctot/(Ctot + Cp) is the top plate's attenuation and
+noise is Gaussian with the corner's .noise estimate as sigma. Between words
+the trim table I(w)/I(27) is linear, because each word adds one mirror unit.
+Each bench writes its decks from the templates in benches/model/ into its own
+run folder, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the comparator
+extracted by Magic, and shares no result with any other run. The block runs
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Run
+     - Circuit and sweep
+     - Gives
+   * - sensor_dc
+     - reference and pnp_sensor in sensor_fixture.inc; all 64 words at
+       30 C, and words 0, 27 and 63 from 0 C to 70 C in steps of 10 C; every
+       supply of the bench in one deck, changed with alter so that all share
+       one mismatch draw
+     - I(w)/I(27) at 30 C, and VG, VBE(Tr, 27), n and XTI - m by a linear
+       least-squares fit to the 85 points of each supply
+   * - converter_offset
+     - cap_dac and comparator wired as in thermo_top, VREF pin behind
+       100 Ohm, the code held on the bit pins and vin at code x VLSB plus a
+       shift; binary search on the shift at 30 C, 0 C and 70 C, each at the
+       sensor's code at that temperature
+     - Vos(T)/k at the three temperatures, and Vos(T) as a line in T
+   * - attenuation
+     - cap_dac and comparator with both clocks low; the top plate's step
+       when bit 9 rises
+     - k, from this short simulation
+   * - comp_noise
+     - benches/comp_noise.sp as it stands
+     - noise sigma
+   * - sensor_convert
+     - benches/sensor_convert.sp at 0 C and 70 C, word 27, TM low, one frame
+     - transistor codes for model_vbe
+
+model_vbe fits the model at the corner's supply without mismatch and compares
+its noiseless codes with the whole circuit's. model_trim fits it at 1.7, 1.8
+and 1.9 V, trims it at 30 C and 1.8 V with run_trim and a tester whose codes
+come from the model with seeded noise, and reads it out over 0 to 70 C at each
+supply with that supply's own VBE and the committed map.
+
+8.1 The lumped top plate missed the converter's offset
+------------------------------------------------------
+The first offset search held inn on a lumped 11.5 pF top plate, released by a
+copy of the DAC's top-plate switch and its sample inverter at the end of
+sampling, and inp on VREF through 100 Ohm. In a scratch run of that deck on the
+header and netlist that signoff wrote for model_vbe at tt (extracted
+comparator, no mismatch) it found +0.156 mV at 0 C and +0.158 mV at 30 C. In
+the whole-circuit frame at tt and 0 C (sensor_convert with the top plate and
+the bits written out) the comparator decided high at code 766 with the top
+plate 1.76 mV above VREF and low at 767 with it 2.73 mV above, so its offset
+in the converter lay between -1.8 and -2.7 mV. The model then gave code 764
+against the transistors' 766, which is the limit of model_agreement. In the
+converter the top plate reaches vss and VREF only through the MIM units and
+the bottom-plate switches, and the kickback of the preamplifier returns through
+the switches of the set bits into the VREF pin, which is inp itself. The search
+now runs on cap_dac with its own switches, the code held on the bit pins and
+the sampled input moved instead of inn. At tt and 0 C it gives -1.72 mV at
+code 766, and the model code is 766.
+
+8.2 The converter's offset depends on the code
+----------------------------------------------
+The same search at tt and 0 C gave -1.05 mV at code 512 and -1.72 mV at code
+766 (scratch runs as in 8.1). The share of the array that hangs on the VREF
+pin sets how much kickback reaches inp, so each search runs at the code that
+the sensor gives at its temperature (word 27 in model_vbe, the exactly trimmed
+word in model_trim). The line through the three searches does not follow the
+code exactly. At tt the searches gave -1.69, -1.43 and -1.57 mV at 0, 30 and
+70 C (codes 764, 709 and 633, `signoff sim signoff/sensor.toml model_vbe
+--corner tt -j 3`), and the line misses the middle one by 0.14 mV
+(0.14 LSB). The tester's test-mode offset takes Vos at 30 C, although the
+circuit converts VREF/2 at code 512. An offset reading that is off by 0.7 LSB
+is subtracted at trim and at readout alike, and only its PTAT part of
+0.7 x (343.15/303.15 - 1) = 0.09 LSB (0.05 C) stays at 70 C. It is not in the
+model's figures.
+
+8.3 The full DC grid took 70 s
+------------------------------
+A nested sweep of all 64 words at eight temperatures (512 points) took 70 s
+for one supply with the default solver, in a scratch run at tt. The fit needs
+the whole trim table at 30 C only, and three words over temperature, so the
+run sweeps 85 points a supply. With KLU the 64 words at 30 C took 3.4 s
+against 8.1 s and agreed to 0.1 uV. The three supplies take 17 to 27 s in
+model_trim.
+
+8.4 ngspice's notes split a figure
+----------------------------------
+The first `signoff sim signoff/sensor.toml model_trim --corner tt --samples 2
+-j 3` failed in both samples with a trim table that lacked a word. ngspice
+wrote its notes on gmin stepping to stderr, and with both streams on one pipe
+they landed inside a buffered stdout line (ipnp[1.8,30,55] was cut in two).
+The bench refused the point, as it must. Figures are now read from stdout
+alone, and both streams are still searched for errors.
+
+8.5 model_vbe over its time at ff_hot
+-------------------------------------
+`signoff sim signoff/sensor.toml model_vbe --corner ff_hot -j 3` took 5 min
+11 s, of which the two whole-circuit frames took 109 s and 133 s and the offset
+searches 60 s. The frames now run with KLU, which converted the 70 C frame to
+the same code in 68 s against 98 s (scratch runs side by side), and without
+mismatch the searches span 4 mV either side of zero and 1 mV about the first
+result, to 0.03 mV, in 20 steps against 30. The same command then took 2 min
+40 s, and the offset moved by at most 0.02 mV.
+
+8.6 Figures of the model
+------------------------
+Every figure below is from the model, fitted to block runs of the schematic
+of reference, pnp_sensor, input_mux and cap_dac and of the extracted
+comparator. The model_vbe figures come from `signoff sim signoff/sensor.toml
+model_vbe --corner C -j 3`, and the transistor codes from the whole-circuit
+frames of the same run. The wall times are those of the whole command, on a
+machine shared with other work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VG, V
+     - 1.1153
+     - 1.1143
+     - 1.1203
+   * - XTI - m
+     - 4.887
+     - 4.860
+     - 4.737
+   * - n
+     - 1.0147
+     - 1.0148
+     - 1.0138
+   * - fit residual, largest, uV
+     - 22.5
+     - 11.2
+     - 132.6
+   * - k (attenuation run)
+     - 0.98557
+     - 0.98802
+     - 0.98244
+   * - Vos at 0, 30, 70 C, mV
+     - -1.69, -1.43, -1.57
+     - -1.73, -1.47, -1.61
+     - -1.66, -1.43, -1.57
+   * - code at 0 C, model and transistors
+     - 766, 766
+     - 767, 767
+     - 764, 765
+   * - code at 70 C, model and transistors
+     - 635, 635
+     - 637, 637
+     - 633, 633
+   * - code_error_lsb (at most 2)
+     - 0
+     - 0
+     - 1
+   * - wall time
+     - 2 min 58 s
+     - 2 min 8 s
+     - 2 min 37 s
+
+At ff_hot and 0 C the model's level lies 0.05 LSB below the edge of code 765.
+The line through the three searches is 0.07 mV above the search at 0 C there,
+and with the searched value itself the model would give 765. The fit of VBE
+is least close at ff_hot, where the largest residual of 133 uV is 0.14 LSB.
+
+The readout figures of model_trim are defined below. Each contribution is a
+readout with that one effect, against the part trimmed exactly (at the
+continuous word that puts VBE at 30 C on the map) at 1.8 V, read without
+quantization and with its offset at 30 C removed exactly. Each is the worst
+absolute error in degC over its range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Readout
+   * - temp_error_c
+     - The whole chain without noise (applied word, the trim's offset reading,
+       Vos(T), the floor, each supply with its own VBE, the map), worst over
+       0 to 70 C and the three supplies, plus err_noise_c
+   * - temp_error_body_c
+     - The same over 30 to 45 C
+   * - err_quantization_c
+     - The floor of the converter on the trimmed part
+   * - err_trim_step_c
+     - The trim as done (integer word, noise of the means of 16, test-mode
+       offset reading)
+   * - err_offset_drift_c
+     - Vos at each temperature against Vos at 30 C
+   * - err_supply_c
+     - 1.7 V and 1.9 V, each with its own fit, against 1.8 V
+   * - err_curvature_c
+     - The exactly trimmed part against the map
+   * - err_noise_c
+     - 3 sigma of one conversion through the map's least slope
+
+The noise of the trim's own readings is one seeded draw in each run, so it
+stands in the noiseless error and not in err_noise_c. The figures of
+`signoff sim signoff/sensor.toml model_trim --corner C --samples 10 -j 3` are
+given below, for the sample with the largest temp_error_c at each corner and
+as the range over the 10 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - tt (sample 7)
+     - ss_cold (sample 1)
+     - ff_hot (sample 7)
+   * - temp_error_c (at most 2.5)
+     - 1.057 (0.904 to 1.057)
+     - 1.118 (0.852 to 1.118)
+     - 1.164 (0.955 to 1.164)
+   * - temp_error_body_c (stretch, at most 1)
+     - 0.993 (0.875 to 0.993)
+     - 0.987 (0.831 to 0.999)
+     - 1.092 (0.940 to 1.092)
+   * - noiseless part
+     - 0.604
+     - 0.705
+     - 0.656
+   * - err_quantization_c
+     - 0.274
+     - 0.275
+     - 0.273
+   * - err_trim_step_c
+     - 0.101
+     - 0.102
+     - 0.139
+   * - err_offset_drift_c
+     - 0.085
+     - 0.009
+     - 0.063
+   * - err_supply_c
+     - 0.159
+     - 0.170
+     - 0.156
+   * - err_curvature_c
+     - 0.019
+     - 0.210
+     - 0.075
+   * - err_noise_c
+     - 0.453
+     - 0.414
+     - 0.508
+   * - noise estimate, mV
+     - 0.268
+     - 0.244
+     - 0.300
+   * - applied word (range)
+     - 27 (27 to 30)
+     - 24 (21 to 24)
+     - 32 (32 to 36)
+   * - trim_residual_lsb (range)
+     - -0.104 (-0.166 to 0.271)
+     - 0.084 (-0.104 to 0.209)
+     - -0.166 (-0.229 to 0.084)
+   * - wall time of the 10 runs
+     - 6 min 16 s
+     - 6 min 43 s
+     - 6 min 29 s
+
+temperature_error is met at every corner with a margin of more than 2 to 1.
+Noise and quantization make up about two thirds of it. The stretch row
+temperature_error_body is missed at ff_hot (4 of 10 samples above 1 C), where
+the noise estimate is largest, as the error budget expected for a single
+conversion. One model_trim run took 90 to 112 s, three running side by side.
