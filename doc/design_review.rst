@@ -42,8 +42,9 @@ signoff/pending.
      - pnp_05v5_W3p40L3p40 at -1.79 mV/C, trim reading as the mean of 16
        conversions refined by stepping the word, CT of 60 fF or more, budget
        restated as bounded terms plus 3 sigma of noise (2.15 C).
-     - model_trim, not built (pending: sensor:spec:temperature_error); CT is
-       80 fF in the comparator
+     - model_trim at every corner on 10 mismatch samples (temperature_error),
+       printing each contribution beside the total; the model test of a
+       +0.5 LSB offset error; CT is 80 fF in the comparator
    * - R3
      - At ss, 1.7 V and 0 C a minimum PMOS passing 1.0 V leaves the 5.75 pF
        MSB unsettled after 6.15 us.
@@ -126,9 +127,9 @@ what was found and what covers it now.
 The plan of the comparator layout, the model, the trim procedure and the logic
 flow was reviewed after the first circuit had landed, by reading and by hand
 calculation against the landed netlists. Each finding below carries a case
-that failed, and the plan was changed. No limit was eased. The model, the trim
-procedure and the flow are not built yet, so each finding names the key of
-signoff/pending under which its part stands until then.
+that failed, and the plan was changed. No limit was eased. A finding whose
+part is not built yet names the key of signoff/pending under which it stands
+until then.
 
 .. list-table::
    :header-rows: 1
@@ -158,14 +159,17 @@ signoff/pending under which its part stands until then.
      - The model enters minus Vos over the top-plate attenuation, with Vos
        from a search in the converter's own input network, and compares
        noiseless codes.
-     - not built (pending: model, sensor:spec:model_agreement)
+     - model_vbe at every corner (model_agreement), with the search on the
+       DAC itself (design note 8.1); the model test that a positive offset
+       lowers the code
    * - R11
      - The model's VBE had no supply argument, so the readouts at 1.7, 1.8
        and 1.9 V were one curve and the supply term printed 0.
      - serious
      - The trim runs at 1.8 V, and model_trim makes the sensor's DC runs at
        each supply and reads out each with its own VBE.
-     - not built (pending: model, sensor:spec:temperature_error)
+     - model_trim at every corner, which prints err_supply_c beside the
+       total
    * - R12
      - Stepping from word 63 went to 64, which six pins read as word 0, and
        the part kept a word about 10 C off or never ended.
