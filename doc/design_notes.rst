@@ -700,13 +700,15 @@ supply with that supply's own VBE and the committed map.
 The first offset search held inn on a lumped 11.5 pF top plate, released by a
 copy of the DAC's top-plate switch and its sample inverter at the end of
 sampling, and inp on VREF through 100 Ohm. In a scratch run of that deck on the
-header and netlist that signoff wrote for model_vbe at tt (extracted
-comparator, no mismatch) it found +0.156 mV at 0 C and +0.158 mV at 30 C. In
+tt header and the netlist of the five cells that signoff writes for a command
+bench (extracted comparator, no mismatch) it found +0.156 mV at 0 C and
++0.158 mV at 30 C. In
 the whole-circuit frame at tt and 0 C (sensor_convert with the top plate and
 the bits written out) the comparator decided high at code 766 with the top
 plate 1.76 mV above VREF and low at 767 with it 2.73 mV above, so its offset
-in the converter lay between -1.8 and -2.7 mV. The model then gave code 764
-against the transistors' 766, which is the limit of model_agreement. In the
+in the converter lay between -1.8 and -2.7 mV. With the lumped offset the model
+gives code 764 against the transistors' 766, which is the limit of
+model_agreement. In the
 converter the top plate reaches vss and VREF only through the MIM units and
 the bottom-plate switches, and the kickback of the preamplifier returns through
 the switches of the set bits into the VREF pin, which is inp itself. The search
@@ -733,11 +735,11 @@ model's figures.
 8.3 The full DC grid took 70 s
 ------------------------------
 A nested sweep of all 64 words at eight temperatures (512 points) took 70 s
-for one supply with the default solver, in a scratch run at tt. The fit needs
-the whole trim table at 30 C only, and three words over temperature, so the
-run sweeps 85 points a supply. With KLU the 64 words at 30 C took 3.4 s
-against 8.1 s and agreed to 0.1 uV. The three supplies take 17 to 27 s in
-model_trim.
+for one supply with the default solver, in a scratch run of the sensor_dc
+circuit at tt on the schematic. The fit needs the whole trim table at 30 C
+only, and three words over temperature, so the run sweeps 85 points a supply.
+With KLU the 64 words at 30 C took 3.4 s against 8.1 s and agreed to 0.1 uV in
+the same scratch runs. The three supplies take 17 to 27 s in model_trim.
 
 8.4 ngspice's notes split a figure
 ----------------------------------
