@@ -12,11 +12,14 @@
 * Reference, sensor and its load
 * ==============================================================================
 * The mux in sensor mode and the DAC's sampling capacitance (11.5 pF of MIM)
-* load vbe.
+* load vbe. The sensor's ground returns through vpnp, whose current is the
+* PNP's own (the trim inverters add only leakage), whatever device the
+* sensor holds.
 
 xreference vdd 0 pbias pcas reference
-xsensor    vdd 0 pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
+xsensor    vdd sensor_ground pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
 xmux       vdd 0 tm vbe vforce_pin vin input_mux
+vpnp       sensor_ground 0 0
 rtm        tm 0 1k
 vforce     vforce_src 0 {vforce}
 rforce     vforce_src vforce_pin 1k

@@ -49,7 +49,7 @@ rtrim5 trim5_src trim5 {rtrim}
 * solver and agrees with it to 0.1 uV.
 .control
 option klu
-save v(vbe) @q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+save v(vbe) i(vpnp)
 foreach supply @SUPPLIES@
   alter vsupply dc = $supply
 
@@ -57,7 +57,7 @@ foreach supply @SUPPLIES@
   option temp = @TEMP_REFERENCE@
   dc vword 0 63 1
   let vbe = v(vbe)
-  let ipnp = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+  let ipnp = abs(i(vpnp))
   if length(vbe) ne 64
     echo "sensor_dc: a word sweep ended early at $supply V"
     quit 1
