@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import math
+import statistics
 import sys
 
+from trim.codefile import read_codes
 from trim.codemap import load_map
-from trim.procedure import run_trim
+from trim.procedure import DEFAULT_WORD, MID_CODE, TrimError, run_trim
 
 from . import blocks, readout
 from .bench import figure, main, timed
@@ -46,13 +48,23 @@ def body(setting):
     # trim at the soak and the tester's supply
     tester = ModelTester(tester_sensor, converter, code_map.soak_c,
                          setting.folder / "codes", seed=NOISE_SEED + (setting.seed or 0))
-    result = run_trim(tester, code_map, frames=FRAMES)
+    # A part that the procedure rejects leaves the tester at word 27 with its
+    # test-mode offset, and is read out so, because its error is what a host
+    # would see if the part were shipped.
+    try:
+        result = run_trim(tester, code_map, frames=FRAMES)
+        word, offset_lsb = result.applied_word, result.offset_lsb
+    except TrimError as error:
+        print(f"trim rejected the part: {error}", file=sys.stderr, flush=True)
+        result = None
+        codes = read_codes(tester.read(1, DEFAULT_WORD, FRAMES + 1)).codes[1:]
+        word, offset_lsb = DEFAULT_WORD, statistics.mean(codes) + 0.5 - MID_CODE
 
     part = readout.Readout(sensors=sensors, converter=converter, code_map=code_map,
-                           word=result.applied_word, offset_lsb=result.offset_lsb,
-                           word_exact=word_exact)
+                           word=word, offset_lsb=offset_lsb, word_exact=word_exact)
     full = part.errors(*readout.FULL_RANGE)
     body_range = part.errors(*readout.BODY_RANGE)
+    part.write_curve(setting.folder / "error_curve.csv", *readout.FULL_RANGE)
 
     # model parameters
     for supply in SUPPLIES:
@@ -66,14 +78,16 @@ def body(setting):
     figure("noise_mv", sigma * 1000)
 
     # trim
-    figure("trim_offset_lsb", result.offset_lsb)
-    figure("trim_raw_code", result.raw_code)
-    figure("trim_word_computed", result.computed_word)
-    figure("trim_word_applied", result.applied_word)
+    figure("trim_rejected", int(result is None))
+    figure("trim_offset_lsb", offset_lsb)
+    figure("trim_word_applied", word)
     figure("trim_word_exact", word_exact)
-    figure("trim_residual_lsb", result.residual_lsb)
-    figure("trim_out_of_range", int(result.out_of_range))
-    figure("trim_readings", len(result.words))
+    if result is not None:
+        figure("trim_raw_code", result.raw_code)
+        figure("trim_word_computed", result.computed_word)
+        figure("trim_residual_lsb", result.residual_lsb)
+        figure("trim_out_of_range", int(result.out_of_range))
+        figure("trim_readings", len(result.words))
 
     # readout
     figure("temp_error_c", full.total)

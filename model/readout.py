@@ -81,6 +81,16 @@ class Readout:
         """Noiseless codes of the trimmed part."""
         return self.converter.code(self.sensors[supply].vbe(temps, self.word), temps)
 
+    def write_curve(self, path, low, high):
+        """Noiseless readout error against temperature at every supply, as CSV."""
+        temps = temperature_grid(low, high)
+        lines = ["temp_c,vdd,error_c"]
+        for supply in self.sensors:
+            values = self.codes(supply, temps) + 0.5 - self.offset_lsb
+            for temp, error in zip(temps, self.error(values, temps)):
+                lines.append(f"{temp:.2f},{supply:g},{error:.5f}")
+        path.write_text("\n".join(lines) + "\n")
+
     def errors(self, low, high):
         temps = temperature_grid(low, high)
         exact = self.exact_offset()
