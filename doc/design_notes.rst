@@ -928,6 +928,14 @@ temperature_error_body is missed at ff_hot (4 of 10 samples above 1 C), where
 the noise estimate is largest, as the error budget expected for a single
 conversion. One model_trim run took 90 to 112 s, three running side by side.
 
+The whole spec check, `signoff run signoff/sensor.toml --only spec -j 3`, gave
+the same figures of both model rows (model_agreement 1 LSB at ff_hot and 0 at
+tt and ss_cold, temperature_error 1.164 C at ff_hot sample 7). Its model_vbe
+runs took 167 to 186 s and its model_trim runs 77 to 110 s, beside the other
+benches on three cores of a machine shared with other work. The check took
+34 min 56 s and was open only on the three rows of the SAR control's flow,
+which is not built yet.
+
 
 9 Trim procedure
 ================

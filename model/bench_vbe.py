@@ -30,7 +30,8 @@ def body(setting):
     vlsb = setting.vref / 1024
     codes = {temp: math.floor(float(model.vbe(temp)) / vlsb) for temp in blocks.OFFSET_TEMPS}
     with timed("offset search and attenuation"):
-        offsets = blocks.offset_run(setting, codes, blocks.SEARCH_CORNER)
+        search = blocks.SEARCH_CORNER if setting.seed is None else blocks.SEARCH_MISMATCH
+        offsets = blocks.offset_run(setting, codes, search)
     converter = Converter(vref=setting.vref, attenuation=offsets.attenuation,
                           offset=offsets.line())
 

@@ -27,7 +27,8 @@ class Search:
 
 # The mismatch sigma of the offset is about 4.3 mV, so a search under
 # mismatch spans 24 mV either side. Without mismatch the offset stays within
-# 2 mV at every corner, and a narrower search keeps model_vbe within its time.
+# 2 mV at every corner, and the narrower search keeps model_vbe within its
+# time at ff_hot.
 SEARCH_MISMATCH = Search(window_mv=24, steps_wide=12, near_mv=2, steps_near=9)
 SEARCH_CORNER = Search(window_mv=4, steps_wide=8, near_mv=1, steps_near=6)
 
