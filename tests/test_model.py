@@ -30,7 +30,7 @@ def ideal_sensor(vbe_reference=0.69, slope_n=1.0):
                          table=tuple(22.2e-9 * UNITS))
 
 
-def ideal_runs(name="sensor_dc_ideal.log"):
+def ideal_runs(name="sensor_dc_ideal.out"):
     figures = spice.parse_figures((CASES / name).read_text())
     return blocks.sensor_points(figures, [1.8])
 
@@ -81,7 +81,7 @@ def test_fit_recovers_the_ideal_law():
 
 def test_truncated_sweep_is_refused():
     with pytest.raises(spice.SimulationError, match="lacks words"):
-        ideal_runs("sensor_dc_truncated.log")
+        ideal_runs("sensor_dc_truncated.out")
 
 
 def test_word_outside_the_table_is_refused():

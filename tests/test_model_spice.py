@@ -34,18 +34,18 @@ def run_case(setting, name, expect=()):
 
 def test_garbled_figure_raises():
     with pytest.raises(spice.SimulationError, match="unparsed"):
-        spice.parse_figures((CASES / "garbled_figure.log").read_text())
+        spice.parse_figures((CASES / "garbled_figure.out").read_text())
 
 
 def test_offset_search_without_a_temperature_raises(setting, monkeypatch):
-    log = (CASES / "offset_missing.log").read_text()
+    log = (CASES / "offset_missing.out").read_text()
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: spice.parse_figures(log))
     with pytest.raises(spice.SimulationError, match="no offset"):
         blocks.input_offset(setting, {30: 709, 0: 764, 70: 633}, blocks.SEARCH_CORNER)
 
 
 def test_offset_search_reads_every_temperature(setting, monkeypatch):
-    log = (CASES / "garbled_figure.log").read_text().replace("-1.5y375", "-1.59375")
+    log = (CASES / "garbled_figure.out").read_text().replace("-1.5y375", "-1.59375")
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: spice.parse_figures(log))
     offsets = blocks.input_offset(setting, {30: 709, 0: 764, 70: 633}, blocks.SEARCH_CORNER)
     assert offsets == pytest.approx([-1.45312e-3, -1.71875e-3, -1.59375e-3])
