@@ -95,7 +95,8 @@ signoff/pending.
      - moderate
      - Circuit faults aim at short benches, and a whole-circuit transient stays
        under 2 minutes.
-     - bench wall times in the README's table of results
+     - bench wall times in the README's table of results. The fault that
+       moves a model figure reruns one model_trim run at tt (about 80 s).
 
 2 Second review of the plan
 ===========================
@@ -134,9 +135,9 @@ what was found and what covers it now.
 The plan of the comparator layout, the model, the trim procedure and the logic
 flow was reviewed after the first circuit had landed, by reading and by hand
 calculation against the landed netlists. Each finding below carries a case
-that failed, and the plan was changed. No limit was eased. Where the flow is
-not built yet, the finding names the key of signoff/pending under which its
-part stands until then.
+that failed, and the plan was changed. No limit was eased. Every part that
+the findings name is now built, and the table gives the test or run that
+covers each.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +158,11 @@ part stands until then.
        by an own row that runs model_trim at typical without mismatch), or a
        slip in the DAC's bit weights, which the model does not refit (caught
        by model_agreement).
-     - not built (pending: fault_model_circuit)
+     - The planted fault pnp_device_small types the sensing transistor as
+       pnp_05v5_W0p68L0p68. Its VBE lies beyond the trim's reach, the
+       procedure rejects the part, and the row temperature_error_typical
+       (model_trim at tt without mismatch, at most 2.5 C) reads about 41 C
+       in `signoff run`.
    * - R10
      - The model added the comparator offset with the wrong sign and took it
        from a bench with equal loads on both inputs, so a perfect VBE model

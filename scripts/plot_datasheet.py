@@ -23,6 +23,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEMP = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 FIGURE_SIZE = (5.0, 3.2)
+BIN_C = 2.0
 DPI = 100
 
 
@@ -141,18 +142,33 @@ def read_error_curve(path):
 
 
 def plot_error(spec, out):
+    """Band of the noiseless error over every sample and supply, in 2 C bins.
+
+    The floor of the converter makes each curve a sawtooth of about half an
+    LSB, so the band of each bin is drawn rather than the curves.
+    """
     plot, axis = pyplot.subplots(figsize=FIGURE_SIZE)
     for corner in CORNERS:
         folders = run_folders(spec, "model_trim", f"{corner}_sample_*")
+        lows, highs = {}, {}
         for folder in folders:
             for temps, errors in read_error_curve(folder / "error_curve.csv").values():
-                axis.plot(temps, errors, color=COLOURS[corner], linewidth=0.6, alpha=0.6)
-        axis.plot([], [], color=COLOURS[corner], label=f"{corner}, {len(folders)} samples")
+                for temp, error in zip(temps, errors):
+                    key = min(int(temp // BIN_C), int(70 // BIN_C) - 1)
+                    lows[key] = min(lows.get(key, error), error)
+                    highs[key] = max(highs.get(key, error), error)
+        keys = sorted(lows)
+        centres = [(key + 0.5) * BIN_C for key in keys]
+        axis.fill_between(centres, [lows[key] for key in keys], [highs[key] for key in keys],
+                          color=COLOURS[corner], alpha=0.3, linewidth=0,
+                          label=f"{corner}, {len(folders)} samples")
+        axis.plot(centres, [highs[key] for key in keys], color=COLOURS[corner], linewidth=0.8)
+        axis.plot(centres, [lows[key] for key in keys], color=COLOURS[corner], linewidth=0.8)
     axis.axhline(2.5, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(-2.5, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("error after trim, noiseless (C)")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="lower right")
     axis.grid(alpha=0.3)
     save(plot, out / "temperature_error.png")
 
