@@ -58,15 +58,16 @@ below is made by `make layout-png`.
 
 ## 3 Results
 
-The table below gives every row of both configurations in the run of `.ci/run`
-on a clean clone with an empty HOME of 2026-12-25 (signoff 1.6c, ngspice-45),
-taken from the spec/table.md of each `signoff run`. signoff/comparator.toml
-ended in SIGNOFF PASS, and signoff/sensor.toml in SIGNOFF OPEN, which is not a
-sign-off. The source column says whether a figure comes from the extracted
-comparator or from schematics alone. A whole-circuit row runs the schematics of
-the other four blocks with the extracted comparator. The model and the
-OpenROAD flow of the SAR control are not built yet, so their rows are not
-measured and stand in signoff/pending. Rows below the line are the project's
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions,
+every row with its figure, the conversion frame, the trim procedure and map,
+the load on the VREF pin and the main curves. The table below gives every row
+of the sign-off run of 2026-12-25 (`signoff run signoff/sensor.toml -j 5`,
+signoff 1.6c, ngspice-45), taken from its spec/table.md. It ended in SIGNOFF
+PASS, with 27 of 27 items and 4 of 4 planted faults. signoff/comparator.toml
+ended in SIGNOFF PASS in the clean-clone run of the drawn comparator. The source
+column says whether a figure comes from the model, the extracted comparator or
+schematics alone. A whole-circuit row runs the schematics of the other four
+blocks with the extracted comparator. Rows below the line are the project's
 own.
 
 | Row | Limit | Worst | Where | Source | Status |
@@ -82,13 +83,16 @@ own.
 | trim_range_high | at least 1.38 | 1.394 | ff_hot | schematic | met |
 | trim_step | at most 2 % | 1.1108 % | ss_cold | schematic | met |
 | reference_startup | at most 20 us | 3.4472 us | ss_cold ramp_us=1 | schematic | met |
-| model_agreement | at most 2 LSB | | | model | not built |
-| temperature_error | at most 2.5 C | | | model | not built |
-| temperature_error_body (stretch) | at most 1 C | | | model | not built |
+| model_agreement | at most 2 LSB | 1 LSB | ff_hot | model against schematics with the extracted comparator | met |
+| temperature_error | at most 2.5 C | 1.1641 C | ff_hot sample 7 of 10 | model | met |
+| temperature_error_body (stretch) | at most 1 C | 1.0915 C | ff_hot sample 7 of 10 | model | missed, printed only |
 | logic_bench, logic_bench_coverage | 0 failures, at least 1024 codes | 0, 1024 | tt | RTL | met |
 | logic_reset, logic_reset_length | 0 unknown bits, at least 32 cycles | 0, 64 | tt | RTL | met |
-| logic_setup_slack, logic_hold_slack, logic_routing | at least 0 ns, at least 0 ns, 0 | | | routed netlist | not built |
+| logic_setup_slack | at least 0 ns | 7.1097 ns | slow Liberty, 5% derate | routed netlist | met |
+| logic_hold_slack | at least 0 ns | 0.2429 ns | fast Liberty, 5% derate | routed netlist | met |
+| logic_routing | 0 | 0 | | routed netlist | met |
 | reference_loop_gain | at most 1 | 0.43577 | ss_cold temp=0 | schematic | met |
+| temperature_error_typical | at most 2.5 C | 0.96881 C | tt, no mismatch | model | met |
 | trim_monotonic | at most 0 | 0 | every corner | schematic | met |
 | trim_step_mismatch | at most 2 % | 1.4476 % | tt sample 2 of 30 | schematic | met |
 | trim_monotonic_mismatch | at most 0 | 0 | tt, 30 samples | schematic | met |
@@ -96,6 +100,17 @@ own.
 | comparator_offset_cold | sigma at most 12 mV | 4.2837 mV | tt at 0 C, 30 samples | extracted | met |
 | comparator_offset_hot | sigma at most 12 mV | 4.3359 mV | tt at 70 C, 30 samples | extracted | met |
 | comparator_offset_drift (stretch) | 3 sigma within 0.358 mV | 0.40969 mV | tt, 30 samples | extracted | missed, printed only |
+
+The model (model/) gives VBE from a fit of its diode equation to DC runs of
+reference and pnp_sensor, and the code from the converter's offset, found by
+a search on the DAC itself with the extracted comparator, the top plate's
+attenuation and the comparator's .noise estimate. Its benches, model_vbe and
+model_trim, make their own block runs at each corner and mismatch sample. The
+trim procedure (trim/) runs on the model in model_trim and on the transistors
+in `make trim`. The SAR control goes through the stock OpenROAD flow with
+sky130_fd_sc_hd in the bench sar_flow (flow/run.sh). The design notes,
+sections 8 to 10, give their figures and the failures met while they were
+built.
 
 The return ratio of the beta-multiplier loop (reference_loop_gain) is taken by
 benches/ref_loop.sp, which holds pbias at its operating point and steps it by
@@ -126,25 +141,27 @@ trade-off of a smaller CX and CY.
 | sensor_conversion_typical | 1.5976 LSB | 1.5781 LSB |
 | supply_current | 4.4883 uA | 4.5113 uA |
 
-Four planted faults, each a patch applied to a copy, turned a passing item into
-a failing one in that run: trim_legs_swapped (trim_step), startup_leg_open
-(reference_startup), keep_rule_inverted (logic_bench) and, in the comparator
-configuration, quad_finger_on_inn (lvs), which straps one inp finger of the
-quad to inn.
+Five planted faults, each a patch applied to a copy, turned a passing item
+into a failing one: trim_legs_swapped (trim_step), startup_leg_open
+(reference_startup), keep_rule_inverted (logic_bench) and pnp_device_small
+(temperature_error_typical) in the sign-off run of signoff/sensor.toml above,
+and quad_finger_on_inn (lvs) in signoff/comparator.toml. pnp_device_small types
+the sensing transistor as pnp_05v5_W0p68L0p68, whose VBE lies beyond the
+trim's reach, so the procedure rejects the part and the model reads about
+41 C of error after trim.
 
-The wall times of that run are given below, with benches running side by side
-on 8 cores. A whole-circuit transient runs one 16-period frame with
-reltol=1e-4, and the design limit for it is 2 minutes.
+The wall times of the sign-off run above, with five benches side by side on
+8 cores, are given below with the times of single runs.
 
 | Run | Wall time |
 |---|---|
-| whole `.ci/run` | 10 min 54 s |
-| `make check` (pytest and both configurations) | 637 s |
-| `signoff run signoff/sensor.toml`, spec check | 480 s |
-| `signoff run signoff/sensor.toml`, three planted faults | 133 s |
-| `signoff run signoff/comparator.toml`, all checks | 16 s |
+| `signoff run signoff/sensor.toml -j 5`, whole | 23 min 56 s |
+| spec check | 1212 s |
+| five planted faults | 224 s |
 | one whole-circuit conversion run alone (adc_testmode, tt, vin_frac=0.25) | 80 s |
-| longest whole-circuit conversion beside seven others (adc_testmode, tt) | 137 s |
+| one model_vbe run (two whole-circuit frames, DC runs, offset searches) | 2 to 3 min |
+| one model_trim run (DC runs at three supplies, offset searches, .noise) | 80 to 112 s |
+| sar_flow (OpenROAD flow and timing at two corners) | about 90 s |
 | one comp_offset sample, three searches, longest of 30 | 41 s |
 
 The crossings of process, supply and passives that the specification's ranges
@@ -161,9 +178,9 @@ transistor comparator.
 ## 4 Use
 
 The tools needed are ngspice (45), Verilator, Icarus Verilog, Magic, Netgen,
-KLayout, Python 3 with numpy, scipy, pytest, matplotlib and klayout, the SKY130
-PDK under $PDK_ROOT, and
-signoff, the project's sign-off command. signoff runs the benches at the
+KLayout, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under
+$FLOW_HOME, Python 3 with numpy, scipy, pytest, matplotlib and klayout, the
+SKY130 PDK under $PDK_ROOT, and signoff, the project's sign-off command. signoff runs the benches at the
 corners of the specification and holds every figure to its limit. Its last line
 is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
@@ -176,6 +193,12 @@ The commands are:
 | `make check` | The test command: pytest on tests/, then `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws the comparator into build/layout/comparator.gds |
 | `make layout-png` | Renders doc/comparator_layout.png from that GDS |
+| `make flow` | Takes the SAR control through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
+| `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V, three frames a reading (about 13 minutes); TRIM_CORNERS names more corners |
+| `make trim-model` | Runs the trim procedure on the model at tt and prints the offset, raw code, computed and applied word and the residual |
+| `make trim-mode-change` | Converts two frames with TM falling 1 us after sample falls, to show the first done after a change |
+| `make trim-map` | Remakes the map of the typical part, trim/vbe_map.csv, and the test curve beside it |
+| `make datasheet-plots` | Remakes the PNG curves in doc/ from the run folders of the last `signoff run signoff/sensor.toml` |
 | `make crossings` | Runs each block's shortest bench at the crossings of signoff/crossings/crossings.toml, outside CI (about 20 minutes on 8 cores with CROSSINGS_JOBS=8) |
 
 `make` alone builds the d_cosim library and the comparator layout into build/
@@ -184,6 +207,10 @@ needs, runs `make check` and prints signoff/pending.
 
 ## 5 Open items
 
-Everything that is not met or not built yet is listed in signoff/pending, which
-CI prints. The design notes are in doc/design_notes.rst and the review findings
+signoff/pending, which CI prints, is empty: every row of the specification is
+built and met. The two stretch rows temperature_error_body and
+comparator_offset_drift are missed and printed, and gate nothing. Only the
+comparator is drawn. The rest of the block, antenna and density rules, the sf
+and fs crossings, mismatch at the crossings and `make trim` at ss_cold and
+ff_hot were not run. The datasheet's last section lists these items. The design notes are in doc/design_notes.rst and the review findings
 with the runs that cover them in doc/design_review.rst.
