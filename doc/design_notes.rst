@@ -937,6 +937,22 @@ benches on three cores of a machine shared with other work. The check took
 34 min 56 s and was open only on the three rows of the SAR control's flow,
 which is not built yet.
 
+8.7 A part that the trim rejects stopped the bench
+--------------------------------------------------
+A slip that types the sensing transistor as pnp_05v5_W0p68L0p68 moves VBE
+at 30 C by about 68 LSB, and run_trim rejects such a reading as no plausible
+VBE. model_trim then stopped with the rejection, so the slip gave no figure,
+and the model's DC deck read the PNP current by the device's instance name,
+which the slip changes too. The sensor fixture now returns the sensor's ground
+through a 0 V source (vpnp), whose current the DC deck reads, and model_trim
+reads out a rejected part at word 27 with its test-mode offset, as the host
+would see it if it were shipped, and prints trim_rejected = 1. The planted
+fault pnp_device_small makes that slip. In `signoff sim signoff/sensor.toml
+model_trim --corner tt --samples 0 -j 1` on a patched copy it read code 777 at
+word 27 against the map's 709.3, and temp_error_c was 40.66 C, against
+0.969 C without the patch. The row temperature_error_typical, model_trim at tt
+without mismatch, holds it to 2.5 C.
+
 
 9 Trim procedure
 ================
