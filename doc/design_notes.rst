@@ -940,7 +940,7 @@ which is not built yet.
 8.7 A part that the trim rejects stopped the bench
 --------------------------------------------------
 A slip that types the sensing transistor as pnp_05v5_W0p68L0p68 moves VBE
-at 30 C by about 68 LSB, and run_trim rejects such a reading as no plausible
+at 30 C by about 66 LSB, and run_trim rejects such a reading as no plausible
 VBE. model_trim then stopped with the rejection, so the slip gave no figure,
 and the model's DC deck read the PNP current by the device's instance name,
 which the slip changes too. The sensor fixture now returns the sensor's ground
