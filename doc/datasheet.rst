@@ -144,7 +144,8 @@ Every row below was measured in one sign-off run of 2026-12-25 (`signoff run
 signoff/sensor.toml -j 5`, signoff 1.6c, ngspice-45), which ended in SIGNOFF
 PASS with 27 of 27 items and 4 of 4 planted faults caught. Each figure is the
 worst over the corners of section 3, and over the temperatures, inputs and
-mismatch samples that the row names. The source column says whether it comes
+mismatch samples that the row names. `.ci/run` on a clean clone of the
+project gave the same figure in every row. The source column says whether it comes
 from the model, from schematics or from the extracted comparator. Whole-circuit
 rows run the schematics of reference, pnp_sensor, input_mux and cap_dac with
 the comparator extracted from its layout (capacitance only). Every row of the

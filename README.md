@@ -150,14 +150,18 @@ the sensing transistor as pnp_05v5_W0p68L0p68, whose VBE lies beyond the
 trim's reach, so the procedure rejects the part and the model reads about
 41 C of error after trim.
 
-The wall times of the sign-off run above, with five benches side by side on
-8 cores, are given below with the times of single runs.
+`.ci/run` on a clean clone of main with an empty HOME (2026-12-25) gave the same
+figures in every row, SIGNOFF PASS for both configurations, and pytest 172
+passed with 2 expected failures (the trim slope cases of design note 9.2). Its
+wall times are given below with those of the sign-off run above, which ran
+five benches side by side on 8 cores, and the times of single runs.
 
 | Run | Wall time |
 |---|---|
+| whole `.ci/run`, clean clone | 15 min 51 s |
+| `signoff run signoff/sensor.toml` in `.ci/run`, spec check and faults | 790 s and 141 s |
 | `signoff run signoff/sensor.toml -j 5`, whole | 23 min 56 s |
-| spec check | 1212 s |
-| five planted faults | 224 s |
+| its spec check and planted faults | 1212 s and 224 s |
 | one whole-circuit conversion run alone (adc_testmode, tt, vin_frac=0.25) | 80 s |
 | one model_vbe run (two whole-circuit frames, DC runs, offset searches) | 2 to 3 min |
 | one model_trim run (DC runs at three supplies, offset searches, .noise) | 80 to 112 s |
