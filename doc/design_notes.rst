@@ -935,7 +935,7 @@ tt and ss_cold, temperature_error 1.164 C at ff_hot sample 7). Its model_vbe
 runs took 167 to 186 s and its model_trim runs 77 to 110 s, beside the other
 benches on three cores of a machine shared with other work. The check took
 34 min 56 s and was open only on the three rows of the SAR control's flow,
-which is not built yet.
+which was not built at the time.
 
 8.7 A part that the trim rejects stopped the bench
 --------------------------------------------------
