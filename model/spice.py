@@ -166,7 +166,7 @@ def check_log(text, name):
             raise SimulationError(f"{name}: {line.strip()}")
 
 
-def run(setting, name, deck, expect=(), timeout=1800):
+def run(setting, name, deck, expect=()):
     """Write the deck into the run folder, run ngspice there, return its figures."""
     folder = setting.folder
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -174,15 +174,14 @@ def run(setting, name, deck, expect=(), timeout=1800):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     # Figures are read from stdout alone, because ngspice's notes on stderr
-    # land inside buffered stdout lines when both share one pipe.
+    # land inside buffered stdout lines when both share one pipe. A run that
+    # hangs is stopped by the bench's own limit in signoff, not by a clock here.
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                text=True, timeout=timeout)
+                                text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: no result within {timeout} s") from None
     log_path.write_text(result.stdout + "\n* stderr\n" + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")

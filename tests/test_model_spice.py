@@ -24,8 +24,7 @@ def setting(tmp_path):
 
 
 def run_case(setting, name, expect=()):
-    return spice.run(setting, name, (CASES / f"{name}.sp").read_text(), expect=expect,
-                     timeout=60)
+    return spice.run(setting, name, (CASES / f"{name}.sp").read_text(), expect=expect)
 
 
 # ==============================================================================

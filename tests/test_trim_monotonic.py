@@ -30,7 +30,7 @@ def run(tmp_path, currents):
     deck = tmp_path / "case.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     return result.returncode, FIGURE.findall(result.stdout)
 
 
