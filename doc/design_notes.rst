@@ -1076,7 +1076,52 @@ code and each mean is a whole code. The residual is therefore known only to
 within one LSB, and the stepping moves the word until the code changes. Word
 28 read 711, a residual of +0.709 LSB, so word 27 is the nearer and was kept.
 `make trim TRIM_CORNERS="tt ss_cold ff_hot"` trims each process corner at
-30 C and 1.8 V and prints the worst residual. Only tt was run.
+30 C and 1.8 V and prints the worst residual. `make trim TRIM_CORNERS="ss_cold
+ff_hot"` was run later (31 min 49 s on three cores for both, the same
+schematics and extracted comparator, each corner's process and passives at
+30 C and 1.8 V), and its figures are listed below beside those of tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Figure
+     - tt
+     - ss process
+     - ff process
+   * - offset, LSB
+     - 1.5
+     - 1.5
+     - 1.5
+   * - raw code at word 27
+     - 710
+     - 712
+     - 709
+   * - computed word
+     - 27.971
+     - 21.508
+     - 31.385
+   * - words read in sensor mode
+     - 27, 28
+     - 27, 22, 23
+     - 27, 31, 32, 33, 34
+   * - applied word
+     - 27
+     - 22
+     - 33
+   * - residual, LSB
+     - -0.291
+     - -0.291
+     - -0.291
+   * - out of range
+     - no
+     - no
+     - no
+
+Each residual is the offset-corrected whole code less c30, so all three read
+-0.291 LSB (0.157 C). At the ff process words 31 to 33 all read 710 and word
+34 read 711, so the means straddled c30 between 33 and 34, and 33, the nearer,
+was kept.
 
 `make trim-mode-change` converts two frames with TM falling 1 us after sample
 falls (`signoff sim signoff/sensor.toml trim_mode_change --corner tt --samples

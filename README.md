@@ -214,7 +214,6 @@ needs, runs `make check` and prints signoff/pending.
 signoff/pending, which CI prints, is empty: every row of the specification is
 built and met. The two stretch rows temperature_error_body and
 comparator_offset_drift are missed and printed, and gate nothing. Only the
-comparator is drawn. The rest of the block, antenna and density rules, the sf
-and fs crossings, mismatch at the crossings and `make trim` at ss_cold and
-ff_hot were not run. The datasheet's last section lists these items. The design notes are in doc/design_notes.rst and the review findings
+comparator is drawn. The rest of the block is not drawn. Antenna and density
+rules, the sf and fs crossings and mismatch at the crossings were not run. The datasheet's last section lists these items. The design notes are in doc/design_notes.rst and the review findings
 with the runs that cover them in doc/design_review.rst.
