@@ -211,9 +211,10 @@ needs, runs `make check` and prints signoff/pending.
 
 ## 5 Open items
 
-signoff/pending, which CI prints, is empty: every row of the specification is
-built and met. The two stretch rows temperature_error_body and
-comparator_offset_drift are missed and printed, and gate nothing. Only the
-comparator is drawn. The rest of the block is not drawn. Antenna and density
-rules, the sf and fs crossings and mismatch at the crossings were not run. The datasheet's last section lists these items. The design notes are in doc/design_notes.rst and the review findings
-with the runs that cover them in doc/design_review.rst.
+signoff/pending, which CI prints, is empty, because every row of the
+specification is built and met. The two stretch rows temperature_error_body
+and comparator_offset_drift are missed and printed, and gate nothing. Only the
+comparator is drawn. Antenna and density rules, the sf and fs crossings and
+mismatch at the crossings were not run. The datasheet's last section lists
+these items. The design notes are in doc/design_notes.rst and the review
+findings with the runs that cover them in doc/design_review.rst.
