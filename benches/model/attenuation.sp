@@ -16,7 +16,8 @@ model top-plate attenuation of the DAC
 vsupply vdd 0 {vdd}
 vref_src vref_in 0 {vref}
 rref vref_in vref 100
-vin vin 0 {vin_level}
+vin_src vin_in 0 {vin_level}
+rin vin_in vin 1k
 vsample sample_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rsample sample_in sample {rpin}
 vmsb msb_in 0 pwl(0 0 10u 0 10.001u {vdd})

@@ -9,6 +9,7 @@ model comparator offset in the converter's input network
 .param clk1_delay = 45n
 .param rpin       = 100
 .param rlogic     = 1k
+.param rsource    = 1k
 .param t_release  = 3.227u
 .param code       = 512
 .param vshift     = 0
@@ -20,25 +21,38 @@ model comparator offset in the converter's input network
 * ==============================================================================
 * The DAC holds code from the end of sampling. vin is code x VLSB plus vshift,
 * so the top plate settles at vref + k vshift and vshift is the offset referred
-* to the sampled input, Vos/k.
+* to the sampled input, Vos/k. vin comes through the force pad's 1 kOhm and
+* the bits through the logic's output drive.
 
 vsupply vdd 0 {vdd}
 vref_src vref_in 0 {vref}
 rref vref_in vref {rpin}
-vin vin 0 {code * vref / 1024 + vshift}
+vin_src vin_in 0 {code * vref / 1024 + vshift}
+rin vin_in vin {rsource}
 vsample sample_in 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
 rsample sample_in sample {rlogic}
 
-vd9 d9 0 {vdd * (floor(code / 512) - 2 * floor(code / 1024))}
-vd8 d8 0 {vdd * (floor(code / 256) - 2 * floor(code / 512))}
-vd7 d7 0 {vdd * (floor(code / 128) - 2 * floor(code / 256))}
-vd6 d6 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
-vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vd4 d4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vd3 d3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vd1 d1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vd0 d0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vd9 d9_src 0 {vdd * (floor(code / 512) - 2 * floor(code / 1024))}
+vd8 d8_src 0 {vdd * (floor(code / 256) - 2 * floor(code / 512))}
+vd7 d7_src 0 {vdd * (floor(code / 128) - 2 * floor(code / 256))}
+vd6 d6_src 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
+vd5 d5_src 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vd4 d4_src 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vd3 d3_src 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vd2 d2_src 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vd1 d1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vd0 d0_src 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+
+rd9 d9_src d9 {rlogic}
+rd8 d8_src d8 {rlogic}
+rd7 d7_src d7 {rlogic}
+rd6 d6_src d6 {rlogic}
+rd5 d5_src d5 {rlogic}
+rd4 d4_src d4 {rlogic}
+rd3 d3_src d3 {rlogic}
+rd2 d2_src d2 {rlogic}
+rd1 d1_src d1 {rlogic}
+rd0 d0_src d0 {rlogic}
 
 * ==============================================================================
 * DAC and comparator as wired in thermo_top
