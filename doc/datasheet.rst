@@ -140,12 +140,12 @@ capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and capacitors).
 4 Electrical characteristics
 ============================
 
-Every row below was measured in one sign-off run of 2026-12-25 (`signoff run
-signoff/sensor.toml -j 5`, signoff 1.6c, ngspice-45), which ended in SIGNOFF
-PASS with 27 of 27 items and 4 of 4 planted faults caught. Each figure is the
-worst over the corners of section 3, and over the temperatures, inputs and
-mismatch samples that the row names. `.ci/run` on a clean clone of the
-project gave the same figure in every row. The source column says whether it comes
+Every row below was measured by `signoff run signoff/sensor.toml` in one run
+of `.ci/run` on a clean clone of the project on 2026-12-25 (signoff 1.6c,
+ngspice-45), the sign-off run of this datasheet. It ended in SIGNOFF PASS with
+27 of 27 items and 4 of 4 planted faults caught. Each figure is the worst over
+the corners of section 3, and over the temperatures, inputs and mismatch
+samples that the row names. The source column says whether it comes
 from the model, from schematics or from the extracted comparator. Whole-circuit
 rows run the schematics of reference, pnp_sensor, input_mux and cap_dac with
 the comparator extracted from its layout (capacitance only). Every row of the
@@ -236,13 +236,13 @@ specification is listed first.
    * - temperature_error
      - Error after one-point trim, 0 to 70 C, 1.7 to 1.9 V, 10 samples a corner
      - at most 2.5 C
-     - 1.1641 C
-     - ff_hot, sample 7
+     - 1.1572 C
+     - ff_hot, sample 3
      - model
    * - temperature_error_body (stretch)
      - Error after one-point trim, 30 to 45 C
      - at most 1 C
-     - 1.0915 C, missed
+     - 1.0632 C, missed
      - ff_hot, sample 7
      - model
    * - logic_bench, logic_bench_coverage
@@ -298,7 +298,7 @@ and matching, from the same run.
    * - temperature_error_typical
      - Error after one-point trim, typical part without mismatch
      - at most 2.5 C
-     - 0.96881 C
+     - 0.97285 C
      - tt
      - model
    * - trim_monotonic
@@ -363,47 +363,47 @@ that one effect alone, against the part trimmed exactly at 1.8 V.
    * - Figure, C
      - tt (sample 7)
      - ss_cold (sample 1)
-     - ff_hot (sample 7)
+     - ff_hot (sample 3)
    * - temp_error_c, noiseless part plus 3 sigma of noise
-     - 1.057
+     - 1.053
      - 1.118
-     - 1.164
-   * - noiseless part (at 68.2 C, 69.1 C, 67.1 C)
-     - 0.604
+     - 1.157
+   * - noiseless part (at 69.3 C, 69.1 C, 0.5 C)
+     - 0.600
      - 0.705
-     - 0.656
+     - 0.646
    * - quantization
-     - 0.274
-     - 0.275
      - 0.273
+     - 0.275
+     - 0.274
    * - trim step, means of 16 and offset reading
-     - 0.101
+     - 0.094
      - 0.102
-     - 0.139
+     - 0.119
    * - offset drift
      - 0.085
      - 0.009
-     - 0.063
+     - 0.151
    * - supply, 1.7 V and 1.9 V against 1.8 V
      - 0.159
      - 0.170
-     - 0.155
+     - 0.161
    * - curvature against the map
      - 0.019
      - 0.210
-     - 0.075
+     - 0.022
    * - noise, 3 sigma of one conversion
      - 0.453
      - 0.414
-     - 0.508
+     - 0.511
    * - comparator noise estimate, mV
      - 0.268
      - 0.244
-     - 0.300
+     - 0.302
    * - applied trim word
      - 27
      - 24
-     - 32
+     - 36
 
 Over the 30 mismatch samples the applied word ranged from 21 to 36, and no part
 was flagged out of range or rejected.

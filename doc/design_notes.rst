@@ -953,6 +953,18 @@ word 27 against the map's 709.3, and temp_error_c was 40.66 C, against
 0.969 C without the patch. The row temperature_error_typical, model_trim at tt
 without mismatch, holds it to 2.5 C.
 
+8.8 The DAC runs took their input from ideal sources
+----------------------------------------------------
+The offset search and the attenuation run drove vin and the bit pins of
+cap_dac straight from voltage sources, where the converter takes vin through
+the mux and the bits from the SAR control's outputs. vin now comes through the
+force pad's 1 kOhm and each bit through the 1 kOhm output drive of
+sar_logic.inc. In `signoff sim signoff/sensor.toml model_trim --corner tt
+--samples 0 -j 1` the offset at 30 C moved from -1.432 to -1.463 mV and at
+70 C from -1.571 to -1.602 mV, k stayed at 0.98557, and temp_error_c moved
+from 0.969 to 0.973 C. The figures of 8.6 are from the runs before this
+change, and the datasheet gives those of the sign-off run after it.
+
 
 9 Trim procedure
 ================

@@ -45,7 +45,7 @@ that now covers it.
        printing each contribution beside the total; CT is 80 fF in the
        comparator. Known answers of the map tests and of the model tests read
        a +0.5 LSB offset error as 0 C at 30 C and 0.035 C at 70 C. In the
-       clean-clone run the worst error was 1.164 C (ff_hot), of which
+       clean-clone run the worst error was 1.157 C (ff_hot), of which
        0.51 C is noise.
    * - R3
      - At ss, 1.7 V and 0 C a minimum PMOS passing 1.0 V leaves the 5.75 pF

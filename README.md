@@ -61,10 +61,10 @@ below is made by `make layout-png`.
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions,
 every row with its figure, the conversion frame, the trim procedure and map,
 the load on the VREF pin and the main curves. The table below gives every row
-of the sign-off run of 2026-12-25 (`signoff run signoff/sensor.toml -j 5`,
-signoff 1.6c, ngspice-45), taken from its spec/table.md. It ended in SIGNOFF
-PASS, with 27 of 27 items and 4 of 4 planted faults. signoff/comparator.toml
-ended in SIGNOFF PASS in the clean-clone run of the drawn comparator. The source
+of `.ci/run` on a clean clone of main with an empty HOME on 2026-12-25
+(signoff 1.6c, ngspice-45), taken from the spec/table.md of its `signoff run
+signoff/sensor.toml`. That ended in SIGNOFF PASS, with 27 of 27 items and 4 of
+4 planted faults, and signoff/comparator.toml in SIGNOFF PASS too. The source
 column says whether a figure comes from the model, the extracted comparator or
 schematics alone. A whole-circuit row runs the schematics of the other four
 blocks with the extracted comparator. Rows below the line are the project's
@@ -84,15 +84,15 @@ own.
 | trim_step | at most 2 % | 1.1108 % | ss_cold | schematic | met |
 | reference_startup | at most 20 us | 3.4472 us | ss_cold ramp_us=1 | schematic | met |
 | model_agreement | at most 2 LSB | 1 LSB | ff_hot | model against schematics with the extracted comparator | met |
-| temperature_error | at most 2.5 C | 1.1641 C | ff_hot sample 7 of 10 | model | met |
-| temperature_error_body (stretch) | at most 1 C | 1.0915 C | ff_hot sample 7 of 10 | model | missed, printed only |
+| temperature_error | at most 2.5 C | 1.1572 C | ff_hot sample 3 of 10 | model | met |
+| temperature_error_body (stretch) | at most 1 C | 1.0632 C | ff_hot sample 7 of 10 | model | missed, printed only |
 | logic_bench, logic_bench_coverage | 0 failures, at least 1024 codes | 0, 1024 | tt | RTL | met |
 | logic_reset, logic_reset_length | 0 unknown bits, at least 32 cycles | 0, 64 | tt | RTL | met |
 | logic_setup_slack | at least 0 ns | 7.1097 ns | slow Liberty, 5% derate | routed netlist | met |
 | logic_hold_slack | at least 0 ns | 0.2429 ns | fast Liberty, 5% derate | routed netlist | met |
 | logic_routing | 0 | 0 | | routed netlist | met |
 | reference_loop_gain | at most 1 | 0.43577 | ss_cold temp=0 | schematic | met |
-| temperature_error_typical | at most 2.5 C | 0.96881 C | tt, no mismatch | model | met |
+| temperature_error_typical | at most 2.5 C | 0.97285 C | tt, no mismatch | model | met |
 | trim_monotonic | at most 0 | 0 | every corner | schematic | met |
 | trim_step_mismatch | at most 2 % | 1.4476 % | tt sample 2 of 30 | schematic | met |
 | trim_monotonic_mismatch | at most 0 | 0 | tt, 30 samples | schematic | met |
@@ -142,26 +142,23 @@ trade-off of a smaller CX and CY.
 | supply_current | 4.4883 uA | 4.5113 uA |
 
 Five planted faults, each a patch applied to a copy, turned a passing item
-into a failing one: trim_legs_swapped (trim_step), startup_leg_open
-(reference_startup), keep_rule_inverted (logic_bench) and pnp_device_small
-(temperature_error_typical) in the sign-off run of signoff/sensor.toml above,
-and quad_finger_on_inn (lvs) in signoff/comparator.toml. pnp_device_small types
+into a failing one in that run: trim_legs_swapped (trim_step),
+startup_leg_open (reference_startup), keep_rule_inverted (logic_bench) and
+pnp_device_small (temperature_error_typical) in signoff/sensor.toml, and
+quad_finger_on_inn (lvs) in signoff/comparator.toml. pnp_device_small types
 the sensing transistor as pnp_05v5_W0p68L0p68, whose VBE lies beyond the
 trim's reach, so the procedure rejects the part and the model reads about
-41 C of error after trim.
+41 C of error after trim. pytest passed 172 cases with 2 expected failures
+(the trim slope cases of design note 9.2).
 
-`.ci/run` on a clean clone of main with an empty HOME (2026-12-25) gave the same
-figures in every row, SIGNOFF PASS for both configurations, and pytest 172
-passed with 2 expected failures (the trim slope cases of design note 9.2). Its
-wall times are given below with those of the sign-off run above, which ran
-five benches side by side on 8 cores, and the times of single runs.
+The wall times of that run, on a machine of 8 cores, are given below with the
+times of single runs.
 
 | Run | Wall time |
 |---|---|
-| whole `.ci/run`, clean clone | 15 min 51 s |
-| `signoff run signoff/sensor.toml` in `.ci/run`, spec check and faults | 790 s and 141 s |
-| `signoff run signoff/sensor.toml -j 5`, whole | 23 min 56 s |
-| its spec check and planted faults | 1212 s and 224 s |
+| whole `.ci/run`, clean clone | 18 min 8 s |
+| `signoff run signoff/sensor.toml`, spec check | 915 s |
+| `signoff run signoff/sensor.toml`, four planted faults | 153 s |
 | one whole-circuit conversion run alone (adc_testmode, tt, vin_frac=0.25) | 80 s |
 | one model_vbe run (two whole-circuit frames, DC runs, offset searches) | 2 to 3 min |
 | one model_trim run (DC runs at three supplies, offset searches, .noise) | 80 to 112 s |
