@@ -166,16 +166,18 @@ def check_log(text, name):
             raise SimulationError(f"{name}: {line.strip()}")
 
 
-def run(setting, name, deck, expect=()):
-    """Write the deck into the run folder, run ngspice there, return its figures."""
-    folder = setting.folder
+def execute(folder, name, deck):
+    """Write the deck into folder, run ngspice there and return its stdout.
+
+    Figures are read from stdout alone, because ngspice's notes on stderr land
+    inside buffered stdout lines when both share one pipe. A run that hangs is
+    stopped by the bench's own limit in signoff, not by a clock here.
+    """
+    folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    # Figures are read from stdout alone, because ngspice's notes on stderr
-    # land inside buffered stdout lines when both share one pipe. A run that
-    # hangs is stopped by the bench's own limit in signoff, not by a clock here.
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE,
@@ -186,8 +188,14 @@ def run(setting, name, deck, expect=()):
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
     check_log(result.stdout + "\n" + result.stderr, name)
-    figures = parse_figures(result.stdout)
+    return result.stdout
+
+
+def run(setting, name, deck, expect=()):
+    """Run a deck in the bench's run folder and return its figures."""
+    figures = parse_figures(execute(setting.folder, name, deck))
     missing = [figure for figure in expect if figure not in figures]
     if missing:
-        raise SimulationError(f"{name}: no figure {', '.join(missing)} in {log_path}")
+        raise SimulationError(f"{name}: no figure {', '.join(missing)} in "
+                              f"{setting.folder / (name + '.log')}")
     return figures

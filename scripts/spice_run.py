@@ -5,18 +5,17 @@
 import os
 import pathlib
 import re
-import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-# The kit's own spinit settings, and one thread a run as in the configuration
-SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+from model import spice  # noqa: E402
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
-
-
-class SpiceError(RuntimeError):
-    """An ngspice run that failed or left its results incomplete."""
+# The model's runner serves these benches too: the same run folder settings,
+# leaf cells and failure checks.
+SpiceError = spice.SimulationError
 
 
 class Corner:
@@ -45,8 +44,7 @@ class Corner:
 
 # The cells come from the signoff netlist, which holds the extracted views, so
 # the benches' own includes of these files are left out.
-CELL_FILES = {ROOT / "spice" / f"{cell}.spice"
-              for cell in ("reference", "pnp_sensor", "input_mux", "cap_dac", "comparator")}
+CELL_FILES = {ROOT / "spice" / f"{cell}.spice" for cell in spice.CELLS}
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
@@ -92,22 +90,7 @@ def run(deck_lines, name, folder):
     """Run a deck in batch mode in folder and return its output."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(deck_lines) + "\n")
-    log = folder / f"{name}.log"
-
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode}, see {log}")
-    found = ERROR_LINE.search(output)
-    if found:
-        line = output[found.start():].splitlines()[0]
-        raise SpiceError(f"ngspice reported '{line.strip()}', see {log}")
-    return output
+    return spice.execute(folder, name, "\n".join(deck_lines) + "\n")
 
 
 def read_columns(path, count):
