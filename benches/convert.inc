@@ -40,12 +40,16 @@ rtrim3 trim3_in trim3 {rpin}
 rtrim4 trim4_in trim4 {rpin}
 rtrim5 trim5_in trim5 {rpin}
 
+* enable, high for a whole conversion
+ven en_in 0 {vdd}
+ren en_in en {rpin}
+
 * reset, released before the first falling clock edge
 vreset reset_in 0 pwl(0 0 2u 0 2.001u {vdd})
 rreset reset_in rst_n {rpin}
 
 * analog core and conversion control
-xdut vdd 0 vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5 clk clk1 sample
+xdut vdd 0 en vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5 clk clk1 sample
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp thermo_top
 xlogic vdd 0 clk rst_n cmp sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done sar_logic

@@ -11,7 +11,7 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "model"
-CELLS = ("reference", "pnp_sensor", "input_mux", "cap_dac", "comparator")
+CELLS = ("reference", "pnp_sensor", "input_mux", "cap_dac", "clock_gate", "comparator")
 
 # ngspice settings of every run folder. A .spiceinit in the folder replaces the
 # one that signoff keeps, so the settings that the kit's models need are repeated.

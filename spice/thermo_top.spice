@@ -6,14 +6,16 @@
 .include pnp_sensor.spice
 .include input_mux.spice
 .include cap_dac.spice
+.include clock_gate.spice
 .include comparator.spice
 
-.subckt thermo_top vdd vss vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5
+.subckt thermo_top vdd vss en vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5
 + clk clk1 sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp
 
 xreference  vdd vss pbias pcas reference
 xsensor     vdd vss pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
 xmux        vdd vss tm vbe vforce vin input_mux
 xdac        vdd vss vin vref sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 top cap_dac
-xcomparator vdd vss clk clk1 vref top cmp comparator
+xclockgate  vdd vss en clk clk1 clk_gated clk1_gated clock_gate
+xcomparator vdd vss clk_gated clk1_gated vref top cmp comparator
 .ends thermo_top
