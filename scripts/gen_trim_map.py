@@ -15,6 +15,7 @@ import sys
 import numpy
 
 import spice_run
+from gen_pnp_sensor import BASE_UNITS, LEGS
 
 WORD = 27
 SOAK_C = 30.0
@@ -98,7 +99,10 @@ def main():
         sys.exit(f"gen_trim_map: word sweep and temperature sweep differ by {mismatch_v:g} V at {SOAK_C} C")
 
     vlsb = corner.vref / 1024
-    slope_n = (vbe_words[63] - vbe_words[0]) / (thermal_voltage(SOAK_C) * math.log(2))
+    # word 63 has every leg on, (B + 63) units against the B of word 0
+    top_word = 2 ** LEGS - 1
+    slope_n = (vbe_words[top_word] - vbe_words[0]) / (
+        thermal_voltage(SOAK_C) * math.log((BASE_UNITS + top_word) / BASE_UNITS))
 
     # stored table and its interpolation error at the midpoints
     stored = numpy.isclose(numpy.mod(temps[:, 0], MAP_STEP_C), 0) | numpy.isclose(
@@ -118,6 +122,7 @@ def main():
         f"# vlsb_v = {float(vlsb)!r}",
         f"# slope_n = {float(slope_n)!r}",
         f"# soak_c = {float(SOAK_C)!r}",
+        f"# base_units = {BASE_UNITS}",
         "temp_c,value_lsb",
     ]
     lines += [f"{t:.2f},{v:.6f}" for t, v in zip(table_t, table_v)]

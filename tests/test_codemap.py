@@ -49,6 +49,8 @@ def test_higher_value_is_colder(three_points):
     ("kinked.csv", "do not fall"),
     ("negative_n.csv", "slope n"),
     ("no_slope.csv", "missing slope_n"),
+    ("no_base_units.csv", "missing base_units"),
+    ("fractional_units.csv", "not a unit count"),
     ("garbled_value.csv", "not a number"),
     ("header_only.csv", "no map rows"),
 ])
@@ -65,7 +67,7 @@ def test_missing_map_fails(tmp_path):
 
 def test_flipped_slope_in_code_fails():
     with pytest.raises(MapError):
-        CodeMap([0.0, 30.0, 70.0], [634.0, 706.0, 760.0], 1.02, 1 / 1024)
+        CodeMap([0.0, 30.0, 70.0], [634.0, 706.0, 760.0], 1.02, 1 / 1024, base_units=52)
 
 
 # ==============================================================================

@@ -22,7 +22,9 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
 VT_30C = 0.0261234
 VT_70C = 0.0295703
 
-UNITS = np.arange(63, 127)
+# An ideal part of 63 base units, so words 0 and 63 differ by a ratio of 2
+BASE_UNITS = 63
+UNITS = np.arange(BASE_UNITS, BASE_UNITS + 64)
 
 
 def ideal_sensor(vbe_reference=0.69, slope_n=1.0):
@@ -42,7 +44,8 @@ def converter(offset_mv=0.0, attenuation=1.0, slope=0.0):
 
 def typical_map(part, vlsb=1 / 1024):
     temps = np.arange(0.0, 71.0)
-    return CodeMap(temps, part.vbe(temps) / vlsb, slope_n=part.slope_n, vlsb=vlsb)
+    return CodeMap(temps, part.vbe(temps) / vlsb, slope_n=part.slope_n, vlsb=vlsb,
+                   base_units=BASE_UNITS)
 
 
 # ==============================================================================

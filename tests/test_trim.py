@@ -10,7 +10,8 @@ import pytest
 from trim.codefile import CodeFileError
 from trim.codemap import CodeMap, load_map, thermal_voltage
 from trim.procedure import TrimError, clamp, run_trim, worst_corner
-from trim_parts import FileTester, PartTester, device_curve, law_values, linear_values
+from trim_parts import (FileTester, PartTester, device_curve, law_values, linear_values,
+                        units_ratio)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -40,10 +41,11 @@ def sensor_words(tester):
 # ==============================================================================
 # Sign and slope
 # ==============================================================================
-# Three-point map: c30 = 706 LSB, n = 1.02, so n kT/q = 26.6458 mV at 30 C.
-# A part 4 LSB high has r = exp(-3.90625 / 26.6458) and 90 r - 63 = 14.728.
+# Three-point map: c30 = 706 LSB, n = 1.02, so n kT/q = 26.6459 mV at 30 C, and
+# 52 base units. A part 4 LSB high has r = exp(-3.90625 / 26.6459) and
+# 79 r - 52 = 16.228.
 
-@pytest.mark.parametrize("shift, word, applied", [(4, 14.728, 15), (-4, 41.210, 41)])
+@pytest.mark.parametrize("shift, word, applied", [(4, 16.228, 16), (-4, 39.473, 39)])
 def test_part_high_or_low_gets_the_formula_word(tmp_path, three_points, shift, word, applied):
     tester = PartTester(tmp_path, law_values(three_points, shift), offset_lsb=2.3)
     result = run_trim(tester, three_points, frames=FINE)
@@ -65,7 +67,7 @@ def test_offset_is_measured_and_removed(tmp_path, three_points, offset):
     result = run_trim(tester, three_points, frames=FINE)
     assert result.offset_lsb == pytest.approx(offset, abs=0.01)
     assert result.raw_code == pytest.approx(706 + 4 + offset - 0.5, abs=0.01)
-    assert result.applied_word == 15
+    assert result.applied_word == 16
     assert tester.requests[0] == (1, 27, FINE + 1)
 
 
@@ -88,7 +90,8 @@ def test_device_curve_trims_with_the_measured_slope(tmp_path, typical, shift):
     "0.24 LSB (+9 LSB) and 0.14 LSB (-9 LSB) at the formula's word, under 0.3 LSB"))
 @pytest.mark.parametrize("shift", [9, -9])
 def test_device_curve_misses_with_the_card_slope(tmp_path, typical, shift):
-    card = CodeMap(typical.temps_c, typical.values_lsb, 1.0, typical.vlsb, typical.soak_c)
+    card = CodeMap(typical.temps_c, typical.values_lsb, 1.0, typical.vlsb, typical.soak_c,
+                   base_units=typical.base_units)
     values = device_curve(typical) + shift
     result = run_trim(PartTester(tmp_path, values, offset_lsb=1.3), card, frames=FINE)
     assert abs(formula_residual(values, result, card)) >= 0.3
@@ -97,7 +100,8 @@ def test_device_curve_misses_with_the_card_slope(tmp_path, typical, shift):
 @pytest.mark.parametrize("shift", [9, -9])
 def test_card_slope_moves_the_unrounded_word(tmp_path, typical, shift):
     # The curve read at the unrounded word, free of the rounding to a word
-    card = CodeMap(typical.temps_c, typical.values_lsb, 1.0, typical.vlsb, typical.soak_c)
+    card = CodeMap(typical.temps_c, typical.values_lsb, 1.0, typical.vlsb, typical.soak_c,
+                   base_units=typical.base_units)
     values = device_curve(typical) + shift
     misses = {}
     for name, code_map in (("measured", typical), ("card", card)):
@@ -128,7 +132,7 @@ def test_part_beyond_the_range_is_clamped_and_flagged(tmp_path, typical, shift, 
 
 @pytest.mark.parametrize("target, applied", [(63.3, 63), (-0.3, 0)])
 def test_part_just_inside_stays_at_the_end_unflagged(tmp_path, typical, target, applied):
-    shift = -typical.slope_n * thermal_voltage(30.0) * math.log((63 + target) / 90) / typical.vlsb
+    shift = -typical.slope_n * thermal_voltage(30.0) * math.log(units_ratio(typical, target)) / typical.vlsb
     tester = PartTester(tmp_path, law_values(typical, shift))
     result = run_trim(tester, typical, frames=FINE)
     assert result.computed_word == pytest.approx(target, abs=0.02)
@@ -140,7 +144,7 @@ def test_part_just_inside_stays_at_the_end_unflagged(tmp_path, typical, target, 
 
 @pytest.mark.parametrize("target, applied", [(63.6, 63), (-0.6, 0)])
 def test_part_just_outside_is_flagged(tmp_path, typical, target, applied):
-    shift = -typical.slope_n * thermal_voltage(30.0) * math.log((63 + target) / 90) / typical.vlsb
+    shift = -typical.slope_n * thermal_voltage(30.0) * math.log(units_ratio(typical, target)) / typical.vlsb
     result = run_trim(PartTester(tmp_path, law_values(typical, shift)), typical, frames=FINE)
     assert result.computed_word == pytest.approx(target, abs=0.02)
     assert result.applied_word == applied

@@ -24,12 +24,17 @@ def device_curve(code_map):
     return numpy.array([float(volt) for volt in volts]) / code_map.vlsb
 
 
+def units_ratio(code_map, word):
+    """Bias current at word over the current at word 27."""
+    return (code_map.base_units + word) / (code_map.base_units + 27)
+
+
 def law_values(code_map, shift_lsb, slope_n=None):
     """A part that follows the trim law exactly, shift_lsb high at word 27."""
     slope_n = code_map.slope_n if slope_n is None else slope_n
     volts = slope_n * thermal_voltage(code_map.soak_c)
     words = numpy.arange(64)
-    return code_map.c30 + shift_lsb + volts * numpy.log((63 + words) / 90) / code_map.vlsb
+    return code_map.c30 + shift_lsb + volts * numpy.log(units_ratio(code_map, words)) / code_map.vlsb
 
 
 def linear_values(code_map, crossing_word, lsb_per_word):

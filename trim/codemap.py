@@ -9,7 +9,7 @@ import numpy
 
 MAP_FILE = pathlib.Path(__file__).resolve().parent / "vbe_map.csv"
 COLUMNS = "temp_c,value_lsb"
-KEYS = ("vlsb_v", "slope_n", "soak_c")
+KEYS = ("vlsb_v", "slope_n", "soak_c", "base_units")
 KELVIN = 273.15
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
@@ -28,15 +28,17 @@ class CodeMap:
 
     A value is the continuous estimate behind integer codes, mean(code) + 0.5
     less the offset, in LSB. Outside the table both directions extrapolate
-    along the end segments.
+    along the end segments. base_units is the sensor's count of always-on
+    mirror units, so the bias current at word w is (base_units + w) units.
     """
 
-    def __init__(self, temps_c, values_lsb, slope_n, vlsb, soak_c=30.0):
+    def __init__(self, temps_c, values_lsb, slope_n, vlsb, soak_c=30.0, *, base_units):
         self.temps_c = numpy.asarray(temps_c, dtype=float)
         self.values_lsb = numpy.asarray(values_lsb, dtype=float)
         self.slope_n = float(slope_n)
         self.vlsb = float(vlsb)
         self.soak_c = float(soak_c)
+        self.base_units = base_units
 
         if self.temps_c.ndim != 1 or self.temps_c.shape != self.values_lsb.shape:
             raise MapError("temperatures and values differ in length")
@@ -55,6 +57,9 @@ class CodeMap:
             raise MapError(f"slope n of {self.slope_n} is not a device slope")
         if not 0 < self.vlsb < 0.01:
             raise MapError(f"VLSB of {self.vlsb} V")
+        if self.base_units != int(self.base_units) or not 1 <= self.base_units <= 1000:
+            raise MapError(f"base units of {self.base_units} is not a unit count")
+        self.base_units = int(self.base_units)
 
         self.c30 = self.value_at(self.soak_c)
 
@@ -109,7 +114,8 @@ def load_map(path=None) -> CodeMap:
         raise MapError(f"{path}: no map rows")
     temps, values = zip(*points)
     try:
-        return CodeMap(temps, values, settings["slope_n"], settings["vlsb_v"], settings["soak_c"])
+        return CodeMap(temps, values, settings["slope_n"], settings["vlsb_v"], settings["soak_c"],
+                       base_units=settings["base_units"])
     except MapError as error:
         raise MapError(f"{path}: {error}") from None
 

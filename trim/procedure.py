@@ -13,8 +13,6 @@ from .codemap import CodeMap, thermal_voltage
 DEFAULT_WORD = 27
 WORD_MAX = 63
 MID_CODE = 512
-FULL_SCALE_UNITS = 90
-BASE_UNITS = 63
 FLAG_LOW, FLAG_HIGH = -0.5, 63.5
 
 # A test-mode offset beyond 64 LSB, five sigma of the specification's 12 mV
@@ -47,15 +45,21 @@ class TrimResult:
 
 
 def word_for(value, code_map: CodeMap) -> float:
-    """Unclamped word 90 r - 63 for an offset-corrected value at word 27."""
+    """Unclamped word (B + 27) r - B for an offset-corrected value at word 27.
+
+    B is the map's count of always-on units and r the current ratio that
+    moves the value onto c30.
+    """
     volts = (value - code_map.c30) * code_map.vlsb
     ratio = math.exp(-volts / (code_map.slope_n * thermal_voltage(code_map.soak_c)))
-    return FULL_SCALE_UNITS * ratio - BASE_UNITS
+    base = code_map.base_units
+    return (base + DEFAULT_WORD) * ratio - base
 
 
 def step_lsb(lower_word, code_map: CodeMap) -> float:
     """VBE step from lower_word to the word above, in LSB."""
-    units = (BASE_UNITS + lower_word + 1) / (BASE_UNITS + lower_word)
+    base = code_map.base_units
+    units = (base + lower_word + 1) / (base + lower_word)
     volts = code_map.slope_n * thermal_voltage(code_map.soak_c) * math.log(units)
     return volts / code_map.vlsb
 
