@@ -2,9 +2,12 @@
 * clocks.inc    bench clocks clk and clk1 with real edges
 * ------------------------------------------------------------------------------
 * The deck sets clk1_delay. Both clocks come from 1 ns edges through 500 Ohm,
-* the drive of a small clock buffer.
+* the drive of a small clock buffer. The high phase stays 100 ns at every
+* period.
 
-.param tclk = 6.25u
+* 10 kS/s, 16 periods a frame
+.param tclk_ns = 6250
+.param tclk = {tclk_ns * 1n}
 .param thigh = 100n
 .param tedge = 1n
 .param rclk = 500
