@@ -40,8 +40,17 @@ rtrim3 trim3_in trim3 {rpin}
 rtrim4 trim4_in trim4 {rpin}
 rtrim5 trim5_in trim5 {rpin}
 
-* reset, released before the first falling clock edge
-vreset reset_in 0 pwl(0 0 2u 0 2.001u {vdd})
+* reset
+* The bridges of the logic sit at vdd/2 in the operating point, and the first
+* step of the transient pulls vbe below ground for about 8 us. The reset is
+* therefore held for whole periods until the first sampling phase ends 12 us
+* or more into the run, and is released 0.18 of a period before a clk rise
+* (at 2 us at 10 kS/s). The first frame starts at the fall after the release.
+.param tsettle = 12u
+.param reset_periods = {max(0, ceil((tsettle - tclk/2 - thigh) / tclk) - 5)}
+.param treset = {(reset_periods + 0.32) * tclk}
+.param tfirst = {(reset_periods + 0.5) * tclk + thigh}
+vreset reset_in 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
 rreset reset_in rst_n {rpin}
 
 * analog core and conversion control
