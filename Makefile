@@ -51,9 +51,21 @@ layout-png: $(LAYOUT_GDS) layout/render.py
 # Main job and checks
 # ==============================================================================
 
+# convert converts the sensor VBE once at tt and 27 C, and mid-scale in test
+# mode for the converter offset, as the host does. It prints vbe_v, code,
+# offset_lsb and the temperature that the map gives for code + 0.5 - offset.
+# From a clean build it took 1 min 39 s of wall time (3 min 7 s of CPU), most
+# of it in the two whole-circuit runs side by side on two cores.
+
+CONVERT_OUT := build/convert
+
 convert: all
-	signoff sim signoff/sensor.toml sensor_convert --corner tt | tee build/convert.log
-	@grep -E '^(vbe_v|code) ' build/convert.log
+	rm -rf $(CONVERT_OUT)
+	mkdir -p $(CONVERT_OUT)
+	signoff sim signoff/sensor.toml sensor_convert adc_testmode --corner tt --samples 0 \
+	  --at temp=27 --at vin_frac=0.5 --at tclk_ns=6250 -j 2 --out $(CONVERT_OUT)/runs \
+	  > $(CONVERT_OUT)/signoff.log 2>&1 || { cat $(CONVERT_OUT)/signoff.log; exit 1; }
+	@$(PYTHON) scripts/convert_reading.py $(CONVERT_OUT)/runs $(CONVERT_OUT)/runs
 
 check: all
 	$(PYTHON) -m pytest -q tests

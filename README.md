@@ -190,7 +190,7 @@ The commands are:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the cosimulation library and converts the sensor VBE once at typical and 27 C on transistors, then prints vbe_v and code |
+| `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c), in about 2 minutes |
 | `make check` | The test command: pytest on tests/, then `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws the comparator into build/layout/comparator.gds |
 | `make layout-png` | Renders doc/comparator_layout.png from that GDS |
