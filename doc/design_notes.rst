@@ -1273,3 +1273,223 @@ the outputs against a fall at 3125 ns and gave a worst setup slack of
 trial, which placed at a density of 0.5, the script's figures were the same
 before and after the fix, because it reads the committed SDC and the router
 does not use timing.
+
+13 Conversion rate
+==================
+
+The conversion benches take the clock period as the parameter tclk_ns of the
+bench clocks, 6250 ns (10 kS/s) by default. The high phase stays 100 ns at
+every period, so at tclk_ns = 625 (CLK at 1.6 MHz, 100 kS/s) the DAC settles
+in a low phase of 525 ns. Both conversion decks simulate the reset, two
+frames and one more high phase, and read the second frame. The end of its
+sampling is the second falling edge of sample, and its code is the one held
+when done next falls, so the decks read the same frame whether or not the
+control reports the first frame after reset. This was run in plain ngspice on
+the decks that signoff wrote, with the cosimulation library built from a copy
+of sar_control.sv that holds done low in the first frame. At tt, 70 C and
+100 kS/s done first rose at 28.54 us and the code was 635 (error_lsb 1.60),
+and at tt, 27 C and 10 kS/s the code was 716 (error_lsb 1.58), the codes of
+the landed control. The supply current, the VREF load and the energy
+(energy_pj, vdd times the mean supply current times 16 periods) are taken over
+the 16 periods that end when done falls.
+
+The sensor conversions at 100 kS/s are listed below. They are from the
+schematic with the extracted comparator, made by `signoff sim
+signoff/sensor.toml sensor_convert --corner C --samples 0 -j 2` at each corner
+C, which runs both rates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 7 7 10 9 9 9 9 10 9 10 10
+
+   * - Corner
+     - Temp.
+     - Code
+     - vbe_v (V)
+     - error_lsb
+     - ivdd_ua
+     - energy_pj
+     - iref_ua
+     - qref_source_pc
+     - qref_sink_pc
+     - msb_settle_lsb
+     - top_settle_lsb
+   * - tt
+     - 0 C
+     - 766
+     - 0.74653
+     - 2.055
+     - 4.605
+     - 82.9
+     - 0.661
+     - 7.17
+     - 0.565
+     - 0.0018
+     - 0.028
+   * - tt
+     - 70 C
+     - 635
+     - 0.61904
+     - 1.603
+     - 5.400
+     - 97.2
+     - 0.763
+     - 8.11
+     - 0.478
+     - 0.0016
+     - 0.026
+   * - ss_cold
+     - 0 C
+     - 767
+     - 0.74756
+     - 2.002
+     - 4.090
+     - 69.5
+     - 0.788
+     - 8.43
+     - 0.550
+     - 0.0012
+     - 0.008
+   * - ss_cold
+     - 70 C
+     - 637
+     - 0.62079
+     - 1.809
+     - 4.795
+     - 81.5
+     - 0.911
+     - 9.58
+     - 0.467
+     - 0.0015
+     - 0.007
+   * - ff_hot
+     - 0 C
+     - 765
+     - 0.74546
+     - 2.151
+     - 5.358
+     - 101.8
+     - 0.549
+     - 6.05
+     - 0.566
+     - 0.0016
+     - 0.037
+   * - ff_hot
+     - 70 C
+     - 633
+     - 0.61743
+     - 1.251
+     - 6.536
+     - 124.2
+     - 0.634
+     - 6.81
+     - 0.474
+     - 0.0015
+     - 0.035
+
+The same runs at 10 kS/s gave the same codes, and VBE at most 25 uV higher
+(at ss_cold and 0 C). At tt
+and 27 C a conversion at 10 kS/s took 812 pJ at 4.513 uA, and at 0 C and
+70 C it took 761 and 899 pJ. The static bias sets the supply current, so the
+energy of a conversion falls about ninefold at 100 kS/s, while the current
+rises by 0.36 to 0.46 uA. The charge drawn from VREF in a frame does not depend
+on the rate, so iref_ua grows tenfold.
+
+The test-mode conversions at 100 kS/s are listed below, from `signoff sim
+signoff/sensor.toml sensor_convert adc_testmode --corner C --samples 0 -j 3`.
+They are from the schematic with the extracted comparator, like the sensor
+conversions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 12 12 12 14 14
+
+   * - Corner
+     - vin_frac
+     - Code
+     - error_lsb
+     - ivdd_ua
+     - energy_pj
+     - qref_source_pc
+     - qref_sink_pc
+   * - tt
+     - 0.25
+     - 256
+     - 0.5
+     - 4.900
+     - 88.2
+     - 9.67
+     - 0.128
+   * - tt
+     - 0.75
+     - 769
+     - 1.5
+     - 4.893
+     - 88.1
+     - 6.77
+     - 0.188
+   * - ss_cold
+     - 0.25
+     - 256
+     - 0.5
+     - 4.095
+     - 69.6
+     - 11.54
+     - 0.126
+   * - ss_cold
+     - 0.75
+     - 769
+     - 1.5
+     - 4.086
+     - 69.5
+     - 8.03
+     - 0.163
+   * - ff_hot
+     - 0.25
+     - 256
+     - 0.5
+     - 6.444
+     - 122.4
+     - 8.05
+     - 0.142
+   * - ff_hot
+     - 0.75
+     - 769
+     - 1.5
+     - 6.486
+     - 123.2
+     - 5.68
+     - 0.214
+
+The rows sensor_conversion_fast and testmode_conversion_fast are met at all
+three corners, with 2.151 LSB at ff_hot and 0 C the worst. The locked rows
+testmode_conversion, sensor_conversion_typical, sensor_conversion_corners and
+supply_current are met in the same runs at 10 kS/s. A whole-circuit run took
+83 to 106 s of wall time at 10 kS/s and 100 to 118 s at 100 kS/s, two or
+three at a time on a shared machine. The time step follows the clock edges
+and decisions rather than the simulated time, so a run at 100 kS/s, with its
+14 periods of reset, costs as much as one at 10 kS/s.
+
+Reading the second frame moved the VREF figures at 10 kS/s, because the
+window of the first frame held the start-up. At tt and 27 C qref_sink_pc fell
+from 7.28 to 0.44 pC and iref_ua rose from -0.001 to 0.070 uA, while
+error_lsb stayed at 1.578 and ivdd_ua went from 4.511 to 4.513 uA.
+
+13.1 Second frame 18 LSB off at 100 kS/s
+-----------------------------------------
+With the reset released 0.2 us into the run, before the first clk rise, the
+second frame at 100 kS/s converted at tt with error_lsb 18.07 at 27 C and
+21.45 at 0 C. The sampled VBE was 0.6588 and 0.5888 V against 0.6981 and
+0.7465 V, and the top plate was 17.5 mV above VREF at the end of sampling.
+The bridges of the logic sit at vdd/2 in the operating point, and the first
+step of the transient pulled vbe to -0.456 V. It came back at 2 uA into the
+DAC's 11.5 pF, about 0.17 V/us, and reached its DC value about 8 us into the
+run (plain ngspice on the deck that signoff wrote for tt, run at the default
+period, with the waveforms of vbe, top and sample). The first frame sampled vbe at 3.5 us, still on that ramp, and
+its wrong code left the bottom plates far from vin, so the second frame's
+sampling phase of 3.1 us began with a large charge step on vbe and could not
+recover. The kick comes from the bench's operating point, not from the
+circuit. The reset is now held for whole periods until the first sampling
+phase ends 12 us or more into the run (12.29 us at 100 kS/s), and is released
+0.18 of a period before a clk rise, which leaves it at 2 us at 10 kS/s.
+error_lsb is now 2.05 at 0 C and 1.60 at 70 C at tt.
