@@ -204,7 +204,8 @@ The commands are:
 
 `make` alone builds the d_cosim library and the comparator layout into build/
 and checks that the generated netlists equal their scripts' output. `.ci/run` installs what it
-needs, runs `make check` and prints signoff/pending.
+needs, runs `make check` and then `make convert`, and prints signoff/pending. It fails when
+`make convert` fails or prints no temperature_c line.
 
 ## 5 Open items
 
