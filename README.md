@@ -190,7 +190,7 @@ The commands are:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the cosimulation library and converts the sensor VBE once at typical and 27 C on transistors, then prints vbe_v and code |
+| `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c), in about 2 minutes |
 | `make check` | The test command: pytest on tests/, then `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws the comparator into build/layout/comparator.gds |
 | `make layout-png` | Renders doc/comparator_layout.png from that GDS |
@@ -204,7 +204,8 @@ The commands are:
 
 `make` alone builds the d_cosim library and the comparator layout into build/
 and checks that the generated netlists equal their scripts' output. `.ci/run` installs what it
-needs, runs `make check` and prints signoff/pending.
+needs, runs `make check` and then `make convert`, and prints signoff/pending. It fails when
+`make convert` fails or prints no temperature_c line.
 
 ## 5 Open items
 
