@@ -3,13 +3,17 @@
 // -----------------------------------------------------------------------------
 
 module sar_control (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cmp,
-    output logic       sample,
-    output logic [9:0] dac,
-    output logic [9:0] code,
-    output logic       done
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [1:0]  avg,
+    input  logic        cmp,
+    output logic        sample,
+    output logic [9:0]  dac,
+    output logic [9:0]  code,
+    output logic        done,
+    output logic [15:0] sum,
+    output logic        sum_done
 );
 
     // Every register changes on the falling edge of clk. The comparator fires
@@ -17,33 +21,103 @@ module sar_control (
     // the whole low phase to settle before the next decision.
 
     // Every register resets to zero, and that state is the pre-frame step
-    // with sample high. A two-state cosimulation, which starts at zero and
-    // sees no edge on an rst_n that is low from the start, therefore also
-    // starts in reset.
+    // with sample high and the block disabled. A two-state cosimulation, which
+    // starts at zero and sees no edge on an rst_n that is low from the start,
+    // therefore also starts in reset.
 
     // Frame steps held in count
     localparam logic [3:0] RESULT      = 4'd0;
     localparam logic [3:0] LAST_SAMPLE = 4'd5;
     localparam logic [3:0] LAST_TRIAL  = 4'd15;
 
-    logic [3:0] count;
-    logic [3:0] bit_index;
-    logic       sample_n;
+    // Frames converted but not reported after reset or enable
+    localparam int DROPPED_FRAMES = 1;
+    localparam int DROP_WIDTH     = $clog2(DROPPED_FRAMES + 1);
+
+    // =========================================================================
+    // Enable synchroniser
+    // =========================================================================
+    // en low clears both registers at once and holds the frame registers in
+    // reset through enabled. en high is taken only after two falling edges,
+    // so the frame always starts on a clean edge.
+
+    logic wake_n;
+    logic enable_meta;
+    logic enabled;
+
+    assign wake_n = rst_n & en;
+
+    always_ff @(negedge clk or negedge wake_n) begin
+        if (!wake_n) begin
+            enable_meta <= 1'b0;
+            enabled     <= 1'b0;
+        end else begin
+            enable_meta <= 1'b1;
+            enabled     <= enable_meta;
+        end
+    end
+
+    // =========================================================================
+    // Averaging word synchroniser
+    // =========================================================================
+    // A change of the registered word restarts the group. Two bits that
+    // change together can pass through one mixed word for a period, which
+    // restarts the group a second time and is harmless.
+
+    logic [1:0] avg_meta;
+    logic [1:0] avg_sync;
+    logic [1:0] avg_held;
+    logic       restart;
+
+    assign restart = (avg_sync != avg_held);
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            avg_meta <= '0;
+            avg_sync <= '0;
+            avg_held <= '0;
+        end else begin
+            avg_meta <= avg;
+            avg_sync <= avg_meta;
+            avg_held <= avg_sync;
+        end
+    end
+
+    // =========================================================================
+    // Frame
+    // =========================================================================
+
+    logic [3:0]            count;
+    logic [3:0]            bit_index;
+    logic                  sample_n;
+    logic [DROP_WIDTH-1:0] dropped;
+    logic                  reporting;
+    logic                  frame_end;
+    logic                  report;
+    logic [9:0]            result;
 
     // Bit under trial, 9 in step 6 down to 0 in step 15
     assign bit_index = ~count;
     assign sample    = ~sample_n;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    assign reporting = (dropped == DROP_WIDTH'(DROPPED_FRAMES));
+    assign frame_end = (count == LAST_TRIAL);
+    assign report    = frame_end & reporting;
+    assign result    = {dac[9:1], cmp};
+
+    always_ff @(negedge clk or negedge enabled) begin
+        if (!enabled) begin
             count    <= RESULT;
             sample_n <= 1'b0;
             dac      <= '0;
-            code     <= '0;
             done     <= 1'b0;
+            dropped  <= '0;
         end else begin
             count <= count + 4'd1;
-            done  <= (count == LAST_TRIAL);
+            done  <= report;
+
+            if (frame_end && !reporting)
+                dropped <= dropped + DROP_WIDTH'(1);
 
             if (count == RESULT) begin
                 sample_n <= 1'b0;
@@ -55,9 +129,77 @@ module sar_control (
                 dac[bit_index] <= cmp;
                 if (bit_index != 4'd0)
                     dac[bit_index - 4'd1] <= 1'b1;
-                else
-                    code <= {dac[9:1], cmp};
             end
+        end
+    end
+
+    // =========================================================================
+    // Group of N frames
+    // =========================================================================
+    // frames counts the frames summed so far, and the group ends on the one
+    // that makes N = 4^avg. skip drops the first frame that ends after a
+    // restart.
+
+    logic [5:0]  frames;
+    logic [5:0]  frames_last;
+    logic [15:0] partial;
+    logic [15:0] total;
+    logic        skip;
+    logic        counted;
+    logic        group_end;
+
+    always_comb begin
+        case (avg_held)
+            2'd0:    frames_last = 6'd0;
+            2'd1:    frames_last = 6'd3;
+            2'd2:    frames_last = 6'd15;
+            default: frames_last = 6'd63;
+        endcase
+    end
+
+    assign counted   = report & ~skip & ~restart;
+    assign group_end = counted & (frames == frames_last);
+    assign total     = partial + 16'(result);
+
+    always_ff @(negedge clk or negedge enabled) begin
+        if (!enabled) begin
+            frames   <= '0;
+            partial  <= '0;
+            skip     <= 1'b0;
+            sum_done <= 1'b0;
+        end else begin
+            sum_done <= group_end;
+
+            if (restart)
+                skip <= 1'b1;
+            else if (frame_end)
+                skip <= 1'b0;
+
+            if (restart || group_end) begin
+                frames  <= '0;
+                partial <= '0;
+            end else if (counted) begin
+                frames  <= frames + 6'd1;
+                partial <= total;
+            end
+        end
+    end
+
+    // =========================================================================
+    // Results
+    // =========================================================================
+    // Cleared by rst_n alone, so that a host can still read them after it
+    // drops en.
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code <= '0;
+            sum  <= '0;
+        end else begin
+            if (report)
+                code <= result;
+            if (group_end)
+                sum <= total;
         end
     end
 
