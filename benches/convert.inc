@@ -8,6 +8,7 @@
 .include clocks.inc
 
 .param trim_word = 27
+.param avg_code = 0
 .param rpin = 1k
 
 * The default reltol of 1e-3 leaves about 1 mV, one LSB, of error on the top
@@ -40,6 +41,14 @@ rtrim3 trim3_in trim3 {rpin}
 rtrim4 trim4_in trim4 {rpin}
 rtrim5 trim5_in trim5 {rpin}
 
+* host pins of the SAR control
+ven en_in 0 {vdd}
+ren en_in en {rpin}
+vavg0 avg0_in 0 {vdd * (floor(avg_code / 1) - 2 * floor(avg_code / 2))}
+vavg1 avg1_in 0 {vdd * (floor(avg_code / 2) - 2 * floor(avg_code / 4))}
+ravg0 avg0_in avg0 {rpin}
+ravg1 avg1_in avg1 {rpin}
+
 * reset, released before the first falling clock edge
 vreset reset_in 0 pwl(0 0 2u 0 2.001u {vdd})
 rreset reset_in rst_n {rpin}
@@ -47,5 +56,7 @@ rreset reset_in rst_n {rpin}
 * analog core and conversion control
 xdut vdd 0 vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5 clk clk1 sample
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp thermo_top
-xlogic vdd 0 clk rst_n cmp sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done sar_logic
+xlogic vdd 0 clk rst_n en avg0 avg1 cmp sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done
++ sum0 sum1 sum2 sum3 sum4 sum5 sum6 sum7 sum8 sum9 sum10 sum11 sum12 sum13 sum14 sum15
++ sum_done sar_logic
