@@ -39,7 +39,8 @@ module sar_control (
     // =========================================================================
     // en low clears both registers at once and holds the frame registers in
     // reset through enabled. en high is taken only after two falling edges,
-    // so the frame always starts on a clean edge.
+    // so the frame always starts on a clean edge. The first register takes
+    // en rather than a constant, which would need a tie cell.
 
     logic wake_n;
     logic enable_meta;
@@ -52,7 +53,7 @@ module sar_control (
             enable_meta <= 1'b0;
             enabled     <= 1'b0;
         end else begin
-            enable_meta <= 1'b1;
+            enable_meta <= en;
             enabled     <= enable_meta;
         end
     end
