@@ -36,6 +36,12 @@ export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 30
 
+# Pins on the left and right edges are drawn on met3 beside the power grid's
+# via stacks, and three sum pins there left met3 spacing violations that the
+# detailed router took over 60 iterations to clear. The pins go on met2 along
+# the top and bottom edges, which hold far more than the 47 pins.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # ==============================================================================
 # Route
 # ==============================================================================

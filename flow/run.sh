@@ -95,6 +95,54 @@ TCL
 done
 
 # ==============================================================================
+# Leakage
+# ==============================================================================
+# report_power on the routed netlist at the kit's typical and hot fast
+# Liberty, with the same parasitics. The leakage power over the Liberty's
+# nominal supply gives the current.
+
+lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+declare -A liberty=([tt]=tt_025C_1v80 [ff100]=ff_100C_1v95)
+declare -A leakage
+
+for name in tt ff100; do
+    corner=${liberty[$name]}
+    lib=$lib_dir/sky130_fd_sc_hd__$corner.lib
+    [ -f "$lib" ] || fail "no Liberty $corner"
+    supply=$(sed -n 's/^ *nom_voltage *: *\([0-9.]*\) *;.*/\1/p' "$lib")
+    [ -n "$supply" ] || fail "no nom_voltage in the $corner Liberty"
+
+    report=$work/power_$corner.rpt
+    cat > "$work/power_$corner.tcl" <<TCL
+read_liberty $lib
+read_verilog $results/6_final.v
+link_design sar_control
+read_sdc $root/flow/sar_control.sdc
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+report_power -digits 6 > $report
+TCL
+
+    log=$work/power_$corner.log
+    sta -no_splash -exit "$work/power_$corner.tcl" > "$log" 2>&1 \
+        || fail "OpenSTA failed on the power at $corner, see ${log#"$root"/}"
+    if grep -Eq '^(Error|Warning)' "$log"; then
+        fail "OpenSTA reported a problem on the power at $corner, see ${log#"$root"/}"
+    fi
+
+    # The leakage is the fourth column of the Total row.
+    grep -Eq '^Group +Internal +Switching +Leakage +Total' "$report" \
+        || fail "no power table in ${report#"$root"/}"
+    watts=$(awk '$1 == "Total" { print $4 }' "$report")
+    [[ "$watts" =~ ^$number$ ]] || fail "no total leakage in ${report#"$root"/}"
+    awk -v watts="$watts" 'BEGIN { exit !(watts > 0) }' \
+        || fail "leakage $watts W at $corner"
+    leakage[$name]=$(awk -v watts="$watts" -v volts="$supply" \
+                     'BEGIN { printf "%.4f", watts / volts * 1e9 }')
+    echo "$corner leakage $watts W at $supply V, ${leakage[$name]} nA"
+done
+
+# ==============================================================================
 # Route violations
 # ==============================================================================
 # The router's last count must agree with the entries of its report.
@@ -114,3 +162,5 @@ awk '{ if (!($1 in worst) || $2 < worst[$1]) worst[$1] = $2 }
      END { printf "setup_slack_ns = %.4f\nhold_slack_ns = %.4f\n", worst["setup"], worst["hold"] }' \
     "$work/slacks.txt"
 echo "route_violations = $counted"
+echo "leakage_tt_na = ${leakage[tt]}"
+echo "leakage_ff100_na = ${leakage[ff100]}"

@@ -5,9 +5,10 @@
 # ==============================================================================
 # Clock
 # ==============================================================================
-# 160 kHz with a 100 ns high phase. Every register takes the falling edge.
+# 1.6 MHz with a 100 ns high phase, the fastest clock (100 kS/s). Slower
+# clocks only lengthen the low phase. Every register takes the falling edge.
 
-create_clock -name clk -period 6250 -waveform {0 100} [get_ports clk]
+create_clock -name clk -period 625 -waveform {0 100} [get_ports clk]
 
 # ==============================================================================
 # Drive and load
@@ -27,10 +28,19 @@ set_load             0.01 [all_outputs]
 set_input_delay -clock clk -max 64 [get_ports cmp]
 set_input_delay -clock clk -min 35 [get_ports cmp]
 
-# The host releases rst_n in the low phase, at least 1 us from either clk edge.
+# The host releases rst_n in the low phase, at least 100 ns from either clk
+# edge.
 
-set_input_delay -clock clk -clock_fall -max 5150 [get_ports rst_n]
-set_input_delay -clock clk -clock_fall -min 1000 [get_ports rst_n]
+set_input_delay -clock clk -clock_fall -max 425 [get_ports rst_n]
+set_input_delay -clock clk -clock_fall -min 100 [get_ports rst_n]
+
+# en and avg are host pins with no timing relation to clk, and each enters
+# through two synchroniser registers. The zero input delay only keeps the
+# first register's checks constrained, with about 100 ns of margin. Its
+# metastability is resolved by the second register, which no timing check
+# can show.
+
+set_input_delay -clock clk 0 [get_ports {en avg[*]}]
 
 # ==============================================================================
 # Outputs
@@ -39,5 +49,5 @@ set_input_delay -clock clk -clock_fall -min 1000 [get_ports rst_n]
 # the falling edge. They must not move before cmp has settled, 64 ns after
 # the rise.
 
-set_output_delay -clock clk -max 6140 [all_outputs]
-set_output_delay -clock clk -min -64  [all_outputs]
+set_output_delay -clock clk -max 515 [all_outputs]
+set_output_delay -clock clk -min -64 [all_outputs]
