@@ -12,15 +12,20 @@ import spice_run
 from trim.codefile import write_codes
 
 # frame timing of convert.inc and clocks.inc
-RESET_US = 8
+START_US = 20
 FRAME_US = 100
+
+# Frames that the SAR control converts after reset without a done. The
+# enable synchroniser takes the first two falls of clk, so done of the n-th
+# frame falls at 15.7 + 100 n us, and the transient ends 4.3 us later.
+DROPPED_FRAMES = 1
 
 BITS = 10
 PROBES = ["v(vdd)", "v(done)"] + [f"v(code{bit})" for bit in range(BITS)]
 
 
 def deck(corner, tm, word, frames, devices=None, probes=()):
-    """One transient of frames conversions, as convert.inc wires the tester."""
+    """One transient that reports frames conversions, as convert.inc wires the tester."""
     names = " ".join([*PROBES, *probes])
     lines = ["dufay-thermo whole-circuit reading"]
     lines += corner.includes()
@@ -34,7 +39,7 @@ def deck(corner, tm, word, frames, devices=None, probes=()):
         ".control",
         "set wr_singlescale",
         f"save {names}",
-        f"tran 100n {RESET_US + frames * FRAME_US}u",
+        f"tran 100n {START_US + (frames + DROPPED_FRAMES) * FRAME_US}u",
         f"wrdata waves.txt {names}",
         ".endc",
         ".end",
