@@ -16,7 +16,8 @@ runs at the crossings of process, supply and passives, each with its command.
 Section 8 covers the model of the sensor and converter, the failures met
 while it was built and its figures. Section 9 covers the trim procedure and
 the map, with the figures of `make trim`, and section 10 the OpenROAD flow of
-the SAR control with its own runs.
+the SAR control with its own runs. Section 12 covers the power-down and
+accumulation modes of the SAR control, with the runs of its benches and flow.
 
 1 Comparator
 ============
@@ -1273,3 +1274,172 @@ the outputs against a fall at 3125 ns and gave a worst setup slack of
 trial, which placed at a density of 0.5, the script's figures were the same
 before and after the fix, because it reads the committed SDC and the router
 does not use timing.
+
+12 SAR control modes
+====================
+
+The SAR control has the host pins EN and AVG1..AVG0 and the outputs
+SUM15..SUM0 and SUM_DONE beside its conversion ports. en is taken through two
+falling-edge registers that en low clears at once, and the second of them
+holds the frame and group registers in reset. sample therefore rises and the
+DAC bits, done and sum_done fall within a few gate delays of en falling,
+while a rising en is taken at the second falling edge of clk. avg is taken
+through two registers into a third that holds the word in use, and the group
+restarts when the last two differ. The first frame after reset or after the
+enable is released is converted without done (the localparam
+DROPPED_FRAMES), and neither it nor the first frame that ends after a
+restart is counted in a group. code and sum are cleared by rst_n alone, so
+they can still be read after EN falls. The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 20 36
+
+   * - Registers
+     - Bits
+     - Cleared by
+     - Content
+   * - enable_meta, enabled
+     - 2
+     - en low or rst_n
+     - enable synchroniser
+   * - avg_meta, avg_sync, avg_held
+     - 6
+     - rst_n
+     - averaging word synchroniser and the word in use
+   * - count, sample_n, dac, done, dropped
+     - 17
+     - enabled low
+     - frame
+   * - frames, partial, skip, sum_done
+     - 24
+     - enabled low
+     - group of N = 4^avg frames
+   * - code, sum
+     - 26
+     - rst_n
+     - results
+
+The enable synchroniser moves every frame two clk periods later than before.
+In the conversion fixture, which releases rst_n at 2 us, done of the n-th
+frame after reset now falls at 15.7 + 100 n us at 10 kS/s, and the first done
+is that of the second frame. The trim benches run one frame more for the one
+dropped, and the logic check deck reads at 218 and 318 us.
+
+The figures of the logic benches are given below, each from the command that
+it names, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 58
+
+   * - Run
+     - Figures
+   * - `signoff sim signoff/sensor.toml sar_sim --corner tt -j 1` (RTL in
+       Verilator)
+     - 21428 periods, 128013 checks, codes_checked = 1024, failures = 0
+   * - `signoff sim signoff/sensor.toml sar_reset --corner tt -j 1` (RTL in
+       Icarus)
+     - cycles_checked = 96, unknown_bits = 0
+   * - `signoff sim signoff/sensor.toml sar_cosim_check --corner tt -j 1`
+       (cosimulated RTL, ideal comparator)
+     - no done or sum_done in the first frame, then codes 307 and 716 with
+       equal sums at N = 1, code_err = 0, sum_err = 0
+   * - sar_sim on a scratch copy with tests/faults/keep_rule_inverted.patch
+     - failures = 55800
+
+sar_sim checks every N against known sums of distinct codes, the largest sum
+(64 x 1023 = 65472), en falling and rising inside a group, en low for part of
+one period, avg changing inside a group and changing back within one frame,
+sum and code read after EN falls, and done and sum_done at every period.
+
+The whole circuit was run with `signoff sim signoff/sensor.toml
+sensor_convert --corner tt --at temp=27 -j 1` (schematics with the extracted
+comparator). ngspice ran, and the deck's measures found no done in its
+108 us, as expected of a deck that reads the first frame. The same deck run
+in a scratch folder to 222 us gave no done in the first frame, done and
+sum_done together from 209.5 to 215.7 us, and code 716 and sum 716 at the
+fall of done, with VBE held at 0.69817 V (1.58 LSB from the code, the
+converter offset included).
+
+The flow bench `signoff sim signoff/sensor.toml sar_flow --corner tt -j 1`
+(routed netlist, extracted parasitics, 89 s of flow on three cores) gave the
+figures below. The clock is constrained at 625 ns, 1.6 MHz with the 100 ns
+high phase, and the outputs must settle within 10 ns of the fall as before.
+rst_n must be released at least 100 ns from either edge of clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 34
+
+   * - Figure
+     - slow
+     - fast
+     - Limit
+     - Worst path
+   * - setup slack
+     - 6.865 ns
+     - 8.886 ns
+     - at least 0
+     - dac[3] register to its output port
+   * - hold slack
+     - 0.128 ns
+     - 0.116 ns
+     - at least 0
+     - removal of the group registers from enabled
+   * - route violations
+     - 0
+     -
+     - at most 0
+     - one routed database
+
+cmp reaches the sum registers through the 16-bit adder with 27.3 ns of setup
+slack at the slow corner. The routed design has 377 cells, of which 75 are
+registers (sky130_fd_sc_hd__dfrtn_1), 43 are port buffers and 16 belong to
+the clock tree, plus 143 tap and 1066 fill cells in a die of 111.6 um by
+111.6 um at 39% utilization.
+
+The leakage is report_power on the routed netlist with its parasitics, over
+the Liberty's nominal supply. It is 1.187 nA at sky130_fd_sc_hd__tt_025C_1v80
+(row logic_leakage, at most 20 nA) and 2889 nA at
+sky130_fd_sc_hd__ff_100C_1v95. At ff and 100 C the Liberty gives each
+register 35.4 nW, so the 75 registers alone draw 1.36 uA, and the 43 port
+buffers 0.33 uA. This is about ten times the few hundred nA that was
+estimated for the hot fast corner, an estimate made for device leakage at
+70 C, where the kit has no Liberty.
+
+12.1 Output port past 32 bits wrapped in the cosimulation
+---------------------------------------------------------
+The 39-bit output vector {sum_done, sum, done, code, dac, sample} built
+without a warning, but the vlnggen shim reads each output bit with a shift of
+a 32-bit integer, so bits 32 to 38 came out as copies of bits 0 to 6. In the
+logic check deck sum read 38912 and sum_done was high in the dropped frame.
+The wrapper now has two output ports of at most 32 bits, {sum_done, sum} then
+{done, code, dac, sample}, which Verilator keeps in declaration order, so the
+d_cosim instance still lists one output word in that order. The cosim build
+checks the ports that vlnggen read, and a test checks every wrapper port
+against the 32-bit limit.
+
+12.2 A tie cell in the enable synchroniser
+------------------------------------------
+The first synchroniser register took a constant 1, which synthesis tied with
+a conb_1. The flow script stopped on it, and the detailed router had spent
+612 s of a 672 s flow on four violations. The register now takes en, which
+is the same while en is high and is overridden by the clear when it is low.
+
+12.3 Pins beside the power grid held the router
+-----------------------------------------------
+The larger die placed three sum pins on met3 at its right edge, beside the
+via stacks of the power grid's last met4 strap, whose met3 reaches to within
+0.9 um of the edge. The detailed router kept four to six met3 spacing
+violations for over 60 iterations before it cleared them (1217 s of flow). The pins now go on met2 along the top and bottom edges only
+(PLACE_PINS_ARGS in flow/config.mk), and the flow takes 89 s.
+
+12.4 A false path left the synchronisers unconstrained
+------------------------------------------------------
+With a false path from en and avg, OpenSTA's check_setup reported the D pins
+of the three first synchroniser registers as unconstrained endpoints, which
+the flow script counts as a failure. en and avg now have a zero input delay
+and no false path. Their checks are met with about 100 ns of margin and
+bound nothing, because the second register resolves the first one's
+metastability.

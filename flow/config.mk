@@ -36,9 +36,10 @@ export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 30
 
-# Pins on the left and right edges are drawn on met3 beside the power grid's
-# via stacks, and three sum pins there left met3 spacing violations that the
-# detailed router took over 60 iterations to clear. The pins go on met2 along
+# Pins on the left and right edges are drawn on met3, and three sum pins on
+# the right edge met the via stacks of the power grid's last met4 strap,
+# which left met3 spacing violations that the detailed router took over 60
+# iterations to clear. The pins go on met2 along
 # the top and bottom edges, which hold far more than the 47 pins.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
