@@ -1324,7 +1324,11 @@ The enable synchroniser moves every frame two clk periods later than before.
 In the conversion fixture, which releases rst_n at 2 us, done of the n-th
 frame after reset now falls at 15.7 + 100 n us at 10 kS/s, and the first done
 is that of the second frame. The trim benches run one frame more for the one
-dropped, and the logic check deck reads at 218 and 318 us.
+dropped, and the logic check deck reads at 218 and 318 us. `signoff sim
+signoff/sensor.toml trim_mode_change --corner tt --samples 0 --at temp=30
+-j 3` (schematics with the extracted comparator, 2 min 24 s) then gave the
+figures of section 9 again. TM fell 0.998 us after sample in the first
+reported frame, and the two codes were 513 and 710.
 
 The figures of the logic benches are given below, each from the command that
 it names, at tt.
