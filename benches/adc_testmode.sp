@@ -6,6 +6,7 @@ dufay-thermo test-mode conversion of a forced voltage
 .param tm = 1
 .param vin_frac = 0.5
 .param clk1_delay = 45n
+.param ten = 0
 .include convert.inc
 
 .csparam tclk = {tclk}

@@ -6,6 +6,7 @@ dufay-thermo conversion of the sensor VBE
 .param tm = 0
 .param vin_frac = 0.5
 .param clk1_delay = 45n
+.param ten = 0
 .include convert.inc
 
 .csparam tclk = {tclk}
