@@ -58,7 +58,7 @@ let tstep = ramp / 2000
 if tstep < 20e-9
   let tstep = 20e-9
 end
-let conducting = ion > 0.5e-6
+let conducting = ion gt 0.5e-6
 set conducting_value = "$&conducting"
 set ion_value = "$&ion"
 set ramp_value = "$&ramp"
@@ -78,7 +78,7 @@ let tstop = ramp + window
 let ipnp = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
 let count = length(time)
 let index = vector(count)
-let outside = abs(ipnp / ion - 1) > 0.02
+let outside = abs(ipnp / ion - 1) gt 0.02
 let last_out = vecmax(outside * index)
 
 * supply current over the last 5 us
