@@ -12,11 +12,13 @@ import sys
 
 import spice_lines
 
-BASE_UNITS = 63
+BASE_UNITS = 52
 LEGS = 6
 
 # unit mirror, cascode and trim switch
-MIRROR_W, MIRROR_L = 1.0, 13.0
+# The mirror unit is 1/11.4 rather than 1/13, so that 79 units at word 27 still
+# carry about 2 uA at tt and 27 C.
+MIRROR_W, MIRROR_L = 1.0, 11.4
 CASCODE_W, CASCODE_L = 1.0, 1.0
 SWITCH_W, SWITCH_L = 0.42, 0.15
 
@@ -36,9 +38,9 @@ def unit(tag, switch_gate):
     channel = f"c_{tag}"
     return [
         mos(f"xsw_{tag}", source, switch_gate, "vdd", "vdd", "pfet_01v8",
-            SWITCH_W, SWITCH_L, "switch, drops under 1 mV at 22 nA"),
+            SWITCH_W, SWITCH_L, "switch, drops under 1 mV at 25 nA"),
         mos(f"xmir_{tag}", channel, "pbias", source, "vdd", "pfet_01v8",
-            MIRROR_W, MIRROR_L, "mirror unit, 22 nA against the 45/4 reference"),
+            MIRROR_W, MIRROR_L, "mirror unit, 25 nA against the 45/4 reference"),
         mos(f"xcas_{tag}", "vbe", "pcas", channel, "vdd", "pfet_01v8",
             CASCODE_W, CASCODE_L, "cascode, holds the unit's drain against vbe"),
     ]

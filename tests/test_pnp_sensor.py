@@ -59,7 +59,7 @@ def test_committed_netlist_is_generated(tmp_path):
 
 def test_binary_legs():
     counts = units_per_gate(NETLIST.read_text())
-    assert counts == {"vss": 63, **{f"trimb{bit}": 2 ** bit for bit in range(6)}}
+    assert counts == {"vss": 52, **{f"trimb{bit}": 2 ** bit for bit in range(6)}}
 
 
 def test_leg_follows_its_own_pin():
