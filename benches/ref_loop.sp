@@ -29,26 +29,29 @@ rtrim5 0   trim5 {rtrim}
 * Loop break at pbias
 * ==============================================================================
 * Open (1e12 Ohm) for the operating point. For the sweep it is 1 mOhm and holds
-* pbias, the gate of the diode side and of every mirror. A step of pbias then
-* returns through xp2, the NMOS pair and the resistor as a change of the
-* current sunk from pbias. That change over the diode's own change is the
-* return ratio of the loop, below 1 for a stable operating point.
+* pbias, the gate of the diode side, of every mirror and of the ncas feeder. A
+* step of pbias then returns through xp2 and its cascode, the NMOS pair with its
+* cascodes and the resistor as a change of the current sunk from pbias. The
+* diode side reaches pbias through its cascodes xpc1, so its current is read
+* there. The sunk change over the diode's own change is the return ratio of the
+* loop, below 1 for a stable operating point. The cascode biases follow the held
+* pbias, so their paths are inside the ratio too.
 
 vbreak   break_src 0 {vbreak}
 rbreak   break_src pbias {rbreak}
 
 .control
 save v(pbias) i(vbreak)
-save @m.xreference.xp1a.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1b.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1c.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1d.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1e.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id]
 
 * operating point, loop closed
 op
 let vop = v(pbias)
-let idiode = (@m.xreference.xp1a.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1b.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1c.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1d.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1e.msky130_fd_pr__pfet_01v8[id])
+let idiode = (@m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id])
 let idiode_ua = idiode * 1e6
 let vop_v = vop
 set vop_value = "$&vop"
@@ -64,15 +67,15 @@ alterparam rbreak = 1m
 reset
 * reset drops the save list
 save v(pbias) i(vbreak)
-save @m.xreference.xp1a.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1b.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1c.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1d.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xp1e.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id]
+save @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id]
 let vlow = $vop_value - 2m
 let vhigh = $vop_value + 2m
 dc vbreak $&vlow $&vhigh 1m
-let ip1 = (@m.xreference.xp1a.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1b.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1c.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1d.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xp1e.msky130_fd_pr__pfet_01v8[id])
+let ip1 = (@m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id])
 let count = length(ip1)
 if count ne 5
   echo "ref_loop: expected 5 sweep points, got $&count"

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* sensor_fixture.inc    reference and sensor with the converter's load
+* sensor_core.inc    reference and sensor with the converter's load
 * ------------------------------------------------------------------------------
-* The deck supplies vdd, drives the trim pins and sets vforce, the level of the
-* idle force pad.
+* The deck supplies vdd, drives en and the trim pins and sets vforce, the level
+* of the idle force pad.
 
 .include $ROOT/spice/reference.spice
 .include $ROOT/spice/pnp_sensor.spice
@@ -16,7 +16,7 @@
 * PNP's own (the trim inverters add only leakage), whatever device the
 * sensor holds.
 
-xreference vdd 0 pbias pcas reference
+xreference vdd 0 en pbias pcas reference
 xsensor    vdd sensor_ground pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
 xmux       vdd 0 tm vbe vforce_pin vin input_mux
 vpnp       sensor_ground 0 0

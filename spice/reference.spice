@@ -1,49 +1,81 @@
 * ------------------------------------------------------------------------------
-* reference.spice    self-biased beta-multiplier current reference
+* reference.spice    cascoded beta-multiplier reference with power-down
 * ------------------------------------------------------------------------------
 
-.subckt reference vdd vss pbias pcas
+.subckt reference vdd vss en pbias pcas
+
+* ==============================================================================
+* Enable
+* ==============================================================================
+
+xenp  enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static pin, L=0.5 for low leakage
+xenn  enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static pin, L=0.5 for low leakage
 
 * ==============================================================================
 * NMOS pair 1:4
 * ==============================================================================
 * The pair runs near weak inversion, so the branch current is about
-* n kT/q ln 4 / R and rises with temperature.
+* n kT/q ln 4 / R and rises with temperature. Both drains sit under NMOS
+* cascodes, so the pair's drain-source voltage no longer follows vdd.
 
-xn1   ngate ngate vss  vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; unit, L=2 for matching and low DIBL
-xn2a  pbias ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; four units give the ratio 4
-xn2b  pbias ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn2c  pbias ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn2d  pbias ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn1   d1 ngate vss  vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; unit, L=2 for matching and low DIBL
+xn2a  d2 ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; four units give the ratio 4
+xn2b  d2 ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2c  d2 ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2d  d2 ngate nres vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+xnc1  ngate ncas d1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; wide-swing diode, ngate on the cascode drain
+xnc2a pbias ncas d2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; one cascode on each pair unit
+xnc2b pbias ncas d2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnc2c pbias ncas d2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnc2d pbias ncas d2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ==============================================================================
 * Source resistor
 * ==============================================================================
 
-xr1   nres vss vss sky130_fd_pr__res_high_po w=0.35 l=50                                     ; about 51 kOhm, 1 uA a branch at 27 C
+xr1   nres vss vss sky130_fd_pr__res_high_po w=0.35 l=50                                        ; about 51 kOhm, 1 uA a branch at 27 C
 
 * ==============================================================================
 * PMOS mirror 1:1
 * ==============================================================================
+* Wide-swing cascodes on pcas hold both mirror drains about 0.45 V below vdd,
+* as in the sensor's own units.
 
-xp1a  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; five fingers, 45/4 against the 1/13 sensor unit
-xp1b  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp1c  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp1d  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp1e  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2a  ngate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; same as the diode side
-xp2b  ngate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2c  ngate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2d  ngate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2e  ngate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1a  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; five fingers, 45/4 against the 1/11.4 sensor unit
+xp1b  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1c  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1d  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1e  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2a  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; same as the diode side
+xp2b  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2c  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2d  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2e  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+xpc1a pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58       ; wide-swing diode, 22 nA a square like the sensor's cascode
+xpc1b pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpc1c pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpc1d pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpc1e pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpc2a ngate pcas a2 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58       ; same as the diode side
+xpc2b ngate pcas a2 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpc2c ngate pcas a2 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpc2d ngate pcas a2 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xpc2e ngate pcas a2 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * ==============================================================================
 * Cascode bias
 * ==============================================================================
-* A narrow long diode holds pcas about 1.5 V below vdd, which leaves the
-* sensor's mirror units 0.45 to 0.65 V of drain-source voltage.
+* ncas comes from a long diode in strong inversion, about 0.24 V above ngate,
+* which leaves the pair 0.17 to 0.23 V of drain-source voltage. Its feeder has
+* no cascode, so that pulling pbias down is enough to start the cascode
+* biases. pcas follows vdd about 1.48 V below it from a narrow long diode.
 
-xcn   pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; half a unit, 0.4 uA
+xbp   ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58      ; one mirror finger, 0.19 uA
+xbn   ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; strong inversion for a large VGS
+xcna  pcas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two copies of xbn, 0.39 uA
+xcnb  pcas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp   pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; strong inversion for a large VSG
 
 * ==============================================================================
@@ -54,10 +86,25 @@ xcp   pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 
 * The pull-up is a stack of four because a single 0.42/20 device has a
 * negative Pclm at the ss corner and stops the simulator.
 
-xsupa su1 ngate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, 50 nA at tt in the conducting state
+xsue  su0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; opens the pull-up while en is low
+xsupa su1 ngate su0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up, 50 nA at tt in the conducting state
 xsupb su2 ngate su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsupc su3 ngate su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsupd su  ngate su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsdn  su  ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; quarter unit, overpowers the pull-up
-xsin  pbias su  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; start-up leg, pulls the 15 pF of pbias in about 1 us
+xsdn  su  ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; quarter unit, overpowers the pull-up
+xsin  pbias su  sleg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; start-up leg, pulls the 13 pF of pbias in about 1 us
+xsen  sleg en   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; opens the leg while en is low
+
+* ==============================================================================
+* Power-down
+* ==============================================================================
+* With en low the bias nodes go to the rails that turn their devices off, and
+* the start-up leg and its pull-up are open, so no path from vdd to vss
+* conducts.
+
+xpdb  pbias en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L=1 for low leakage while en is high
+xpdc  pcas  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdn  ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdk  ncas  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpds  su    enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends reference

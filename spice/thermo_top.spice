@@ -11,7 +11,7 @@
 .subckt thermo_top vdd vss vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5
 + clk clk1 sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp
 
-xreference  vdd vss pbias pcas reference
+xreference  vdd vss vdd pbias pcas reference
 xsensor     vdd vss pbias pcas trim0 trim1 trim2 trim3 trim4 trim5 vbe pnp_sensor
 xmux        vdd vss tm vbe vforce vin input_mux
 xdac        vdd vss vin vref sample d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 top cap_dac
