@@ -16,9 +16,11 @@ BASE_UNITS = 52
 LEGS = 6
 
 # unit mirror, cascode and trim switch
-# The mirror unit is 1/11.4 rather than 1/13, so that 79 units at word 27 still
-# carry about 2 uA at tt and 27 C.
-MIRROR_W, MIRROR_L = 1.0, 11.4
+# The mirror unit is 1.2 um wide, because the kit's pfet_01v8 bin that holds W = 1
+# at long L has a negative Pclm at ss, which ngspice accepts only with its model
+# checks off.
+# L = 11.3 sets about 2 uA at word 27 (79 units) at tt and 27 C.
+MIRROR_W, MIRROR_L = 1.2, 11.3
 CASCODE_W, CASCODE_L = 1.0, 1.0
 SWITCH_W, SWITCH_L = 0.42, 0.15
 

@@ -42,7 +42,7 @@ xr1   nres vss vss sky130_fd_pr__res_high_po w=0.35 l=50                        
 * Wide-swing cascodes on pcas hold both mirror drains about 0.45 V below vdd,
 * as in the sensor's own units.
 
-xp1a  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; five fingers, 45/4 against the 1/11.4 sensor unit
+xp1a  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; five fingers, 45/4 against the 1.2/11.3 sensor unit
 xp1b  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xp1c  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xp1d  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
