@@ -72,6 +72,7 @@ echo "vbe_on_v = $&vbe_on"
 let tstop = 1e-6 + window + sleep
 tran 20n $&tstop 0 20n
 let ion = $ion_value
+let ion_ua = ion * 1e6
 let vbe_on = $vbe_value
 let conducting = $conducting_value
 let window = $window_value

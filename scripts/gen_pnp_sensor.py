@@ -22,7 +22,9 @@ LEGS = 6
 # L = 11.3 sets about 2 uA at word 27 (79 units) at tt and 27 C.
 MIRROR_W, MIRROR_L = 1.2, 11.3
 CASCODE_W, CASCODE_L = 1.0, 1.0
-SWITCH_W, SWITCH_L = 0.42, 0.15
+# L = 0.5 for the trim switch, because a 0.42/0.15 switch that is off leaked
+# about 0.7 nA into its leg at ff and 70 C.
+SWITCH_W, SWITCH_L = 0.42, 0.5
 
 # trim pin inverter
 INV_P_W, INV_N_W, INV_L = 0.84, 0.42, 0.5

@@ -93,7 +93,7 @@ xsupb su2 ngate su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 p
 xsupc su3 ngate su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsupd su  ngate su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdn  su  ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; quarter unit, overpowers the pull-up
-xsin  pbias su  sleg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; start-up leg, pulls the 13 pF of pbias in about 1 us
+xsin  pbias su  sleg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; start-up leg, pulls the 16 pF of pbias in about 1 us
 xsen  sleg en   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; opens the leg while en is low
 
 * ==============================================================================
