@@ -40,18 +40,22 @@ xr1   nres vss vss sky130_fd_pr__res_high_po w=0.35 l=50                        
 * PMOS mirror 1:1
 * ==============================================================================
 * Wide-swing cascodes on pcas hold both mirror drains 0.3 to 0.45 V below vdd,
-* as in the sensor's own units.
+* as in the sensor's own units. Each side's sources sit behind a replica of
+* the sensor's trim switch, because the switch drop falls as vdd rises and
+* would otherwise move the unit current against pbias.
 
-xp1a  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; five fingers, 45/4 against the 1.2/11.3 sensor unit
-xp1b  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp1c  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp1d  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp1e  a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2a  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; same as the diode side
-xp2b  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2c  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2d  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xp2e  a2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xps1  sp1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.5 ad=4.872 as=4.872 pd=34.18 ps=34.18  ; 40 trim switches, the same drop at 40 times a unit's current
+xps2  sp2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.5 ad=4.872 as=4.872 pd=34.18 ps=34.18  ; same as the diode side
+xp1a  a1 pbias sp1 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; five fingers, 45/4 against the 1.2/11.3 sensor unit
+xp1b  a1 pbias sp1 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1c  a1 pbias sp1 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1d  a1 pbias sp1 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1e  a1 pbias sp1 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2a  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58        ; same as the diode side
+xp2b  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2c  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2d  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp2e  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 xpc1a pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58       ; wide-swing diode, 22 nA a square like the sensor's cascode
 xpc1b pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
