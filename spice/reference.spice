@@ -39,7 +39,7 @@ xr1   nres vss vss sky130_fd_pr__res_high_po w=0.35 l=50                        
 * ==============================================================================
 * PMOS mirror 1:1
 * ==============================================================================
-* Wide-swing cascodes on pcas hold both mirror drains 0.3 to 0.45 V below vdd,
+* Wide-swing cascodes on pcas hold both mirror drains 0.27 to 0.37 V below vdd,
 * as in the sensor's own units. Each side's sources sit behind a replica of
 * the sensor's trim switch, because the switch drop falls as vdd rises and
 * would otherwise move the unit current against pbias.
@@ -74,14 +74,15 @@ xpc2e ngate pcas a2 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58
 * ncas comes from a long diode in strong inversion, about 0.24 V above ngate,
 * which leaves the pair 0.17 to 0.23 V of drain-source voltage. Its feeder has
 * no cascode, so that pulling pbias down is enough to start the cascode
-* biases. pcas follows vdd about 1.37 V below it from a narrow long diode,
-* which keeps xcna and xcnb 0.1 V out of triode at ss, 1.7 V and 0 C.
+* biases. pcas follows vdd about 1.3 V below it from a narrow long diode,
+* which keeps xcna and xcnb out of triode at ss, 1.7 V and 0 C, also with low
+* resistors.
 
 xbp   ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58      ; one mirror finger, 0.19 uA
 xbn   ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; strong inversion for a large VGS
 xcna  pcas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two copies of xbn, 0.39 uA
 xcnb  pcas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp   pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; strong inversion for a large VSG
+xcp   pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; strong inversion for a large VSG
 
 * ==============================================================================
 * Start-up
