@@ -82,8 +82,8 @@ datasheet-plots: scripts/plot_datasheet.py
 CROSSINGS_CONFIG := signoff/crossings/crossings.toml
 CROSSINGS        := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc
 CROSSINGS_JOBS   ?= 3
-CROSSING_RUNS    := ref_startup:ramp_us=1 ref_loop: trim_range: comp_delay: comp_offset: comp_noise: \
-                    adc_testmode:vin_frac=0.25,0.75 sensor_convert:temp=0,70
+CROSSING_RUNS    := ref_startup:ramp_us=1 ref_loop: trim_range: supply_shift: wake: comp_delay: comp_offset: \
+                    comp_noise: adc_testmode:vin_frac=0.25,0.75 sensor_convert:temp=0,70
 
 crossings: all
 	mkdir -p build/crossings

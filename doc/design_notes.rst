@@ -1273,3 +1273,460 @@ the outputs against a fall at 3125 ns and gave a worst setup slack of
 trial, which placed at a density of 0.5, the script's figures were the same
 before and after the fix, because it reads the committed SDC and the router
 does not use timing.
+
+
+11 Supply-rejecting reference and power-down
+============================================
+
+The reference keeps the beta multiplier of the first circuit (the 1:4 NMOS
+pair, the 51 kOhm res_high_po and the 1:1 PMOS mirror) and adds wide-swing
+cascodes on both sides. The NMOS cascodes take ncas from a 0.42/16 diode in
+strong inversion, 0.23 to 0.27 V above ngate, fed by one uncascoded mirror
+finger (0.19 uA at tt). The PMOS cascodes take pcas, the same gate that the
+sensor's unit cascodes use, from a 0.42/6 diode fed by two copies of the ncas
+diode, so pcas follows vdd about 1.3 V below it. The drains of the pair and of
+the mirror therefore no longer move with vdd. Each side of the mirror sits
+behind a 16.8/0.5 PMOS with its gate on vss, a replica of 40 of the sensor's
+trim switches, so that the switch drop, which falls as vdd rises, is the same
+under pbias as under every unit. The start-up leg pulls pbias down, which
+starts the ncas feeder, then pcas and the loop, so one leg starts the cascode
+biases too.
+
+The sensor has 52 always-on units and legs of 1 to 32 units, so that
+I(w)/I(27) = (52 + w)/79, from 0.658 to 1.456 of nominal in steps of 1.27%.
+The mirror unit is 1.2/11.3, which sets 2.01 uA at word 27 at tt and 27 C, and
+the trim switch is 0.42/0.5. The reference grows from 23 to 52 MOSFETs and the
+sensor falls from 390 to 357.
+
+The ports of the reference are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Port
+     - Function
+   * - vdd, vss
+     - Supply
+   * - en
+     - Enable, high to run. The inverter that makes enb is inside the block.
+   * - pbias
+     - Gate of every PMOS mirror device, vdd while en is low
+   * - pcas
+     - Gate of every PMOS cascode, vdd while en is low
+
+With en low, every bias node goes to the rail that turns its devices off, and
+the start-up leg and its pull-up are opened by series switches, so no path
+from vdd to vss conducts. The power-down devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Device
+     - Node, en low
+     - Size and gate
+   * - xpdb
+     - pbias to vdd
+     - PMOS 0.42/1 on en
+   * - xpdc
+     - pcas to vdd
+     - PMOS 0.42/1 on en
+   * - xpdn
+     - ngate to vss
+     - NMOS 0.42/1 on enb
+   * - xpdk
+     - ncas to vss
+     - NMOS 0.42/1 on enb
+   * - xpds
+     - su to vss
+     - NMOS 0.42/1 on enb
+   * - xsue
+     - pull-up open
+     - PMOS 0.42/0.5 on enb, in series with the four pull-up devices
+   * - xsen
+     - start-up leg open
+     - NMOS 2/0.5 on en, in series with xsin
+
+11.1 Benches and rows
+---------------------
+supply_shift runs the reference and pnp_sensor with the converter's load
+(sensor_fixture.inc). The supply is set to 1.7 V and to 1.9 V with alter, so
+one mismatch draw covers both, at words 0, 27 and 63, and a temperature sweep
+from 0 to 70 C gives 0, 30 and 70 C. It prints vbe_shift_mv, the largest
+change of VBE over the nine points, and names the point. A point whose PNP
+current is below 0.5 uA stops the run. wake starts from an operating point
+with EN low, raises EN at 1 us through 1 kOhm with a 1 ns edge and prints
+wake_us, the later of the times after which the PNP current stays within 2% of
+its conducting-state value and vbe, loaded by the mux and the 11.5 pF of the
+DAC at word 27, within 0.244 mV of its own. A reference that never gets there
+prints the whole window of 30 us. EN falls again after the window, and ipd_na
+is the supply current averaged from 10 to 20 us after that. The fixture is
+split so that wake can drive en: sensor_core.inc holds the blocks and their
+load, and sensor_fixture.inc adds en tied to the supply through 1 kOhm for
+every other deck. thermo_top ties en to vdd.
+
+ref_loop still breaks the loop at pbias. The held pbias now also drives the
+ncas feeder, and the diode side reaches pbias through its cascodes, so the
+diode current is read at xpc1a to xpc1e, the devices whose drains are on
+pbias. The rows of the project's own that these benches add are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 16 24
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - supply_shift
+     - supply_shift.vbe_shift_mv
+     - at most 0.1 mV
+     - every corner
+   * - wake_time
+     - wake.wake_us
+     - at most 20 us
+     - every corner
+   * - wake_time_mismatch
+     - wake.wake_us
+     - at most 20 us
+     - ss_cold, 30 samples
+   * - trim_range_low_margin
+     - trim_range.ratio_min
+     - at most 0.6984
+     - every corner
+   * - trim_range_high_margin
+     - trim_range.ratio_max
+     - at least 1.4214
+     - every corner
+   * - trim_range_low_margin_mismatch
+     - trim_range.ratio_min
+     - at most 0.6984
+     - tt, 30 samples
+   * - trim_range_high_margin_mismatch
+     - trim_range.ratio_max
+     - at least 1.4214
+     - tt, 30 samples
+
+The margin rows hold the trim range 3% inside the specification's 0.72 and
+1.38. The wake rows hold the 20 us of section 11.1 of the architecture. The
+slow corner has the least start-up drive and the least sensor current to
+charge the DAC, so the wake mismatch row runs there.
+
+11.2 Figures
+------------
+Every figure below is from the schematic, in `signoff sim signoff/sensor.toml
+BENCH --corner C --samples 0 -j 2` with the bench and corner of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Bench, figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - supply_shift, vbe_shift_mv
+     - 0.0075 mV
+     - 0.0037 mV
+     - 0.0121 mV
+     - at most 0.1 mV
+   * - wake, wake_us
+     - 4.03 us
+     - 4.42 us
+     - 3.67 us
+     - at most 20 us
+   * - wake, ipd_na
+     - 4.20 nA
+     - 0.58 nA
+     - 0.56 nA
+     - printed
+   * - ref_loop, loop_gain at 0 C, 70 C
+     - 0.445, 0.443
+     - 0.444, 0.441
+     - 0.447, 0.445
+     - below 1
+   * - ref_startup, settle_us at a 1 us ramp
+     - 3.44 us
+     - 3.97 us
+     - 2.96 us
+     - at most 20 us
+   * - ref_startup, settle_us at a 1 ms ramp
+     - 0
+     - 0
+     - 0
+     - at most 20 us
+   * - ref_startup, supply_ua
+     - 4.57 uA
+     - 3.89 uA
+     - 5.66 uA
+     - printed
+   * - trim_range, ratio_min
+     - 0.6583
+     - 0.6583
+     - 0.6583
+     - at most 0.72 and 0.6984
+   * - trim_range, ratio_max
+     - 1.4556
+     - 1.4556
+     - 1.4556
+     - at least 1.38 and 1.4214
+   * - trim_range, step_max_pct
+     - 1.266 %
+     - 1.266 %
+     - 1.266 %
+     - at most 2 %
+   * - trim_range, steps_not_rising
+     - 0
+     - 0
+     - 0
+     - at most 0
+   * - trim_range, i27_ua
+     - 2.009 uA
+     - 1.760 uA
+     - 2.380 uA
+     - printed
+   * - trim_range, vbe27
+     - 0.6979 V
+     - 0.7480 V
+     - 0.6163 V
+     - printed
+
+The landed reference gave vbe_shift_mv = 0.549 at tt on the same bench (a copy
+of the landed tree with supply_shift.sp added), a current change of 2.1%.
+ipd_na takes one of two values, about 0.5 nA or about 4 nA, depending on the
+run's history (section 11.6). Both lie far below the power-down limits of the
+architecture, 100 nA at tt and 500 nA at every corner, which no row of this
+section holds.
+
+The mismatch rows were run with `--samples 30` (`--samples 6` for
+supply_shift, which has no mismatch row), on the schematic. The wall times are
+those of the whole command on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 32 24
+
+   * - Row
+     - Bench, corner
+     - Worst, range
+     - Wall time
+   * - supply_shift (no mismatch row)
+     - supply_shift, tt
+     - 0.0077 mV, from 0.0058 mV (6 samples)
+     - 1 min 21 s
+   * - wake_time_mismatch
+     - wake, ss_cold
+     - 4.647 us (sample 15), from 4.225 us
+     - 3 min 5 s
+   * - reference_startup_mismatch
+     - ref_startup, ss_cold
+     - 4.163 us (sample 15), from 3.789 us
+     - 2 min 44 s
+   * - trim_step_mismatch
+     - trim_range, tt
+     - 1.746 % (sample 25), from 1.310 %
+     - 6 min 48 s
+   * - trim_monotonic_mismatch
+     - trim_range, tt
+     - 0 in every sample
+     - same run
+   * - trim_range_low_margin_mismatch
+     - trim_range, tt
+     - 0.6616 (sample 25), from 0.6549
+     - same run
+   * - trim_range_high_margin_mismatch
+     - trim_range, tt
+     - 1.4521 (sample 11), up to 1.4599
+     - same run
+
+The crossings of section 7 were run for the new benches with `signoff sim
+signoff/crossings/crossings.toml BENCH --corner C --samples 0 -j 2`, and
+supply_shift and wake are now in the `make crossings` list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench, figure
+     - ff_hot_low
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - supply_shift, vbe_shift_mv
+     - 0.0121 mV
+     - 0.0077 mV
+     - 0.0066 mV
+   * - wake, wake_us
+     - 3.77 us
+     - 3.55 us
+     - 4.64 us
+   * - wake, ipd_na
+     - 0.53 nA
+     - 0.59 nA
+     - 0.56 nA
+   * - ref_startup, settle_us at a 1 us ramp
+     - 3.14 us
+     - 3.21 us
+     - 3.77 us
+
+The operating points below were read in plain ngspice from the kit's corner
+files, with the signoff settings (ngbehavior hsa, model checks off), on the
+trim_range fixture at word 63, where vbe is highest. Each pair is the
+drain-source voltage against the saturation voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Device
+     - ss_cold
+     - ss, 1.7 V, 0 C, low R and C
+     - ff_hot
+   * - xn1, pair unit
+     - 0.194 / 0.053 V
+     - 0.221 / 0.058 V
+     - 0.229 / 0.073 V
+   * - xp1a, mirror
+     - 0.274 / 0.058 V
+     - 0.313 / 0.063 V
+     - 0.367 / 0.075 V
+   * - xpc1a, cascode on pbias
+     - 0.801 / 0.047 V
+     - 0.779 / 0.049 V
+     - 0.583 / 0.061 V
+   * - xcna, pcas sink
+     - 0.381 / 0.226 V
+     - 0.317 / 0.261 V
+     - 0.605 / 0.289 V
+   * - sensor mirror unit
+     - 0.325 / 0.083 V
+     - 0.366 / 0.091 V
+     - 0.432 / 0.105 V
+   * - sensor cascode, vbe at word 63
+     - 0.617 / 0.053 V
+     - 0.577 / 0.055 V
+     - 0.840 / 0.066 V
+
+11.3 Planted faults
+-------------------
+Each fault below was applied with `patch -p1` to a copy of the tree under
+/tmp, and its bench was run at tt with `signoff sim signoff/sensor.toml BENCH
+--corner tt --samples 0 -j 2`. startup_switch_inverted is new. It puts the
+gate of xsen on enb, so the start-up leg is open while EN is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 32 24
+
+   * - Fault
+     - Bench
+     - Figure
+     - Row
+   * - startup_leg_open
+     - ref_startup
+     - settle_us 60 us at both ramps, the whole window
+     - reference_startup, missed
+   * - trim_legs_swapped
+     - trim_range
+     - step_max_pct 32.6 %
+     - trim_step, missed
+   * - startup_switch_inverted
+     - wake
+     - wake_us 30 us, the whole window
+     - wake_time, missed
+
+11.4 A comparison in ref_startup wrote a file
+---------------------------------------------
+`let outside = abs(ipnp / ion - 1) > 0.02` was read as an output redirection
+(note 2.2), so outside held the deviation itself, a file named 0.02 appeared
+in the run folder, and settle_us came from the largest deviation times its
+index rather than from the last point outside the band. The deck now compares
+with gt. On a copy of the landed tree with only that fix, ref_startup at a
+1 us ramp gave 3.00, 5.15 and 2.32 us at tt, ss_cold and ff_hot. The start-up
+figures of sections 6 and 7 were made before the fix.
+
+11.5 The PNP current rang under the trapezoidal rule
+----------------------------------------------------
+After a 1 us ramp the cascoded reference settled, but the PNP current then
+alternated between 2.050 and 1.941 uA from one time point to the next (vbe by
+5 uV), around the 1.996 uA of the operating point, and the ringing never
+decayed. ref_startup found no settling (60 us at tt, 50.7 us at ff_hot).
+ref_startup and wake now integrate with Gear's method, and the same tt run
+then held 1.99564 uA against 1.99566 uA from the operating point.
+
+11.6 Power-down pumps floating nodes beyond the rails
+-----------------------------------------------------
+When en falls, pbias and pcas rise by 1 V or more while the mirror devices and
+cascodes turn off, and their channel charge lands on nodes that nothing holds
+any more. In a scratch run of the wake deck at ss_cold the mirror drains a1
+and a2 and the sensor's cascode sources rose to about 0.36 V above vdd, and
+d1, d2 and sleg fell to about 0.15 V below vss. These junctions stay below
+0.4 V of forward bias and draw about 10 pA each. The charge had not left
+300 us after en fell in a longer scratch run at ss_cold, and together with the
+floating sources of the off trim legs it makes the supply current after
+power-down depend on the run's history. The
+same wake deck at tt gave 4.20 nA, and 0.54 nA with a 0 V source added in
+series with the reference's supply, while the channel and junction currents
+of all MOSFETs together differed by at most 0.67 nA between the two runs at
+the end of the sleep. The
+difference was not traced further, and no change was made for it.
+
+11.7 The first ncas left the pair in triode
+-------------------------------------------
+The first ncas diode, 0.42/4 fed by a 2/4 device (0.09 uA), sat only 0.05 V
+above ngate and left xn1 0.05 V of drain-source voltage (scratch operating
+points at the three corners). The feeder is one mirror finger (9/4, 0.19 uA)
+and the diode is 0.42/16, which give the pair 0.19 to 0.23 V.
+
+11.8 The pcas sink at the edge of triode
+----------------------------------------
+With xcp at 0.42/12 and two sinks, pcas sat 1.47 V below vdd at ss_cold, and
+xcna had 0.230 V against a saturation voltage of 0.224 V. At 0.42/8 it had
+0.32 V at ss_cold, but only 0.251 V against 0.260 V at ss, 1.7 V and 0 C with
+low resistors. At 0.42/6 it has 0.317 V there, and the mirrors keep at least
+0.27 V.
+
+11.9 The W = 1 pfet bin has a negative Pclm at ss
+-------------------------------------------------
+A plain ngspice run at ss with the kit's model checks on stopped with "Pclm =
+-0.00876203 is not positive" on the 1/11.4 mirror unit, and the landed 1/13
+unit gives the same. signoff runs ngspice with model checks off, so the landed
+sensor ran at ss with that parameter. The unit is 1.2 um wide, in a bin
+without the fault. Width is no use for setting the current near W = 1 (a
+1.1/13 unit drew 1.742 uA at word 27 against 1.751 uA for 1/13 in scratch
+runs with the first cascoded reference), so the length sets it, 11.3 um for 2.01 uA at tt.
+
+11.10 Scratch runs disagreed with signoff at ff_hot
+---------------------------------------------------
+A plain ngspice run of the signoff wake deck gave 2.456 uA at ff_hot where
+signoff gave 2.390 uA, because signoff starts ngspice with ngbehavior hsa and
+model checks off. The scratch runs of this section use the same settings.
+
+11.11 Off trim legs leaked at ff_hot
+------------------------------------
+An off 0.42/0.15 trim switch let about 0.7 nA into its leg at ff_hot, which
+raised ratio_min to 0.663 and left a slow tail in which vbe needed 6.9 us to
+settle instead of 3.6 us. The switch is 0.42/0.5, and ratio_min is 0.6583 at
+every corner.
+
+11.12 The longer trim switch moved VBE with the supply
+------------------------------------------------------
+The 0.42/0.5 switch drops about 0.5 mV at 25 nA, and the drop falls as vdd
+rises, which raised vbe_shift_mv from 0.018 to 0.052 mV at tt. The replica
+switches under the reference mirror brought it to 0.0075 mV.
+
+11.13 wake lost its message on the planted fault
+------------------------------------------------
+On the patched copy for startup_switch_inverted the wake deck stopped, because
+its message for a current that never settles printed ion_ua, a vector of the
+operating point's plot. The deck defines it again after the transient.
+
+11.14 Open items
+----------------
+The trim procedure (the first word 90 r - 63), its tests and the map's slope
+(ln 2 between words 0 and 63, in gen_trim_map.py) still assume 63 always-on
+units. With 52 they are 79 r - 52 and ln(115/52). They are not changed here,
+and trim/ was not regenerated. `signoff sim signoff/sensor.toml trim_map
+--corner tt --samples 0 -j 1` ran once on the new netlists. The whole
+`signoff run` was not made.

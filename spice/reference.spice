@@ -71,8 +71,8 @@ xpc2e ngate pcas a2 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58
 * ==============================================================================
 * Cascode bias
 * ==============================================================================
-* ncas comes from a long diode in strong inversion, about 0.24 V above ngate,
-* which leaves the pair 0.17 to 0.23 V of drain-source voltage. Its feeder has
+* ncas comes from a long diode in strong inversion, 0.23 to 0.27 V above ngate,
+* which leaves the pair 0.19 to 0.23 V of drain-source voltage. Its feeder has
 * no cascode, so that pulling pbias down is enough to start the cascode
 * biases. pcas follows vdd about 1.3 V below it from a narrow long diode,
 * which keeps xcna and xcnb out of triode at ss, 1.7 V and 0 C, also with low
