@@ -57,7 +57,7 @@ xp2c  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 
 xp2d  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xp2e  a2 pbias sp2 vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-xpc1a pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58       ; wide-swing diode, 22 nA a square like the sensor's cascode
+xpc1a pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58       ; wide-swing diode, 22 nA a square, near the 25 nA of a sensor cascode
 xpc1b pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xpc1c pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xpc1d pbias pcas a1 vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
