@@ -12,13 +12,19 @@ import sys
 
 import spice_lines
 
-BASE_UNITS = 63
+BASE_UNITS = 52
 LEGS = 6
 
 # unit mirror, cascode and trim switch
-MIRROR_W, MIRROR_L = 1.0, 13.0
+# The mirror unit is 1.2 um wide, because the kit's pfet_01v8 bin that holds W = 1
+# at long L has a negative Pclm at ss, which ngspice accepts only with its model
+# checks off.
+# L = 11.3 sets about 2 uA at word 27 (79 units) at tt and 27 C.
+MIRROR_W, MIRROR_L = 1.2, 11.3
 CASCODE_W, CASCODE_L = 1.0, 1.0
-SWITCH_W, SWITCH_L = 0.42, 0.15
+# L = 0.5 for the trim switch, because a 0.42/0.15 switch that is off leaked
+# about 0.7 nA into its leg at ff and 70 C.
+SWITCH_W, SWITCH_L = 0.42, 0.5
 
 # trim pin inverter
 INV_P_W, INV_N_W, INV_L = 0.84, 0.42, 0.5
@@ -36,9 +42,9 @@ def unit(tag, switch_gate):
     channel = f"c_{tag}"
     return [
         mos(f"xsw_{tag}", source, switch_gate, "vdd", "vdd", "pfet_01v8",
-            SWITCH_W, SWITCH_L, "switch, drops under 1 mV at 22 nA"),
+            SWITCH_W, SWITCH_L, "switch, drops under 1 mV at 25 nA"),
         mos(f"xmir_{tag}", channel, "pbias", source, "vdd", "pfet_01v8",
-            MIRROR_W, MIRROR_L, "mirror unit, 22 nA against the 45/4 reference"),
+            MIRROR_W, MIRROR_L, "mirror unit, 25 nA against the 45/4 reference"),
         mos(f"xcas_{tag}", "vbe", "pcas", channel, "vdd", "pfet_01v8",
             CASCODE_W, CASCODE_L, "cascode, holds the unit's drain against vbe"),
     ]
