@@ -85,10 +85,12 @@ def test_device_curve_trims_with_the_measured_slope(tmp_path, typical, shift):
     assert abs(result.residual_lsb) < 0.3
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the slope of pnp_05v5_W3p40L3p40 is only 1.5% above nf, so n = nf leaves "
-    "0.24 LSB (+9 LSB) and 0.14 LSB (-9 LSB) at the formula's word, under 0.3 LSB"))
-@pytest.mark.parametrize("shift", [9, -9])
+@pytest.mark.parametrize("shift", [
+    9,
+    pytest.param(-9, marks=pytest.mark.xfail(strict=True, reason=(
+        "the slope of pnp_05v5_W3p40L3p40 is only 1.5% above nf, so for a part "
+        "9 LSB low n = nf leaves 0.24 LSB at the formula's word, under 0.3 LSB"))),
+])
 def test_device_curve_misses_with_the_card_slope(tmp_path, typical, shift):
     card = CodeMap(typical.temps_c, typical.values_lsb, 1.0, typical.vlsb, typical.soak_c,
                    base_units=typical.base_units)
@@ -120,7 +122,7 @@ def _curve_at(values, word):
 # Ends of the word range
 # ==============================================================================
 
-@pytest.mark.parametrize("shift, word, applied", [(12, -5.160, 0), (-12, 77.042, 63)])
+@pytest.mark.parametrize("shift, word, applied", [(12, -1.230, 0), (-12, 70.923, 63)])
 def test_part_beyond_the_range_is_clamped_and_flagged(tmp_path, typical, shift, word, applied):
     tester = PartTester(tmp_path, law_values(typical, shift))
     result = run_trim(tester, typical, frames=FINE)
@@ -179,13 +181,13 @@ def test_end_word_still_far_from_c30_is_flagged(tmp_path, typical, crossing, app
 # Crossing between two words
 # ==============================================================================
 # 0.25 LSB a word with the crossing 0.2 of a word from the nearer word. The
-# formula starts a word or two short, so stepping finds the crossing.
+# formula starts two or three words short, so stepping finds the crossing.
 
 @pytest.mark.parametrize("crossing, words, applied", [
     (20.2, [27, 22, 21, 20], 20),
-    (20.8, [27, 22, 21, 20], 21),
-    (34.8, [27, 34, 35], 35),
-    (34.2, [27, 33, 34, 35], 34),
+    (20.8, [27, 23, 22, 21, 20], 21),
+    (34.8, [27, 33, 34, 35], 35),
+    (34.2, [27, 32, 33, 34, 35], 34),
 ])
 def test_nearer_of_the_straddling_words_is_kept(tmp_path, typical, crossing, words, applied):
     tester = PartTester(tmp_path, linear_values(typical, crossing, 0.25), offset_lsb=-1.4)
