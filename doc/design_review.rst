@@ -86,10 +86,11 @@ that now covers it.
      - The slope is the device's own, from the word sweep of reference and
        pnp_sensor at typical and 30 C, stored with the map.
      - trim_map stores n = 1.0146, and a part 9 LSB either way on the
-       device's own curve trims to under 0.3 LSB. The same case with n = nf also
-       stays under 0.3 LSB (0.24 LSB) and is kept as an expected failure,
-       and reading the curve at the unrounded word tells the two slopes
-       apart (0.008 against 0.12 LSB).
+       device's own curve trims to under 0.3 LSB. With n = nf the part 9 LSB
+       high is left 0.33 LSB off at the formula's word and fails, while the
+       part 9 LSB low stays under 0.3 LSB (0.24 LSB) and is kept as an
+       expected failure. Reading the curve at the unrounded word tells the
+       two slopes apart.
    * - R8
      - Planted faults rerun their row at every corner, which pushes the run
        past its CPU budget.
@@ -202,3 +203,55 @@ covers each.
      - Known-answer trim cases crossing 0.2 of a word from the nearer word,
        stepping up and down, each keeping the new word once and the previous
        word once
+
+4 Review of the modes and the drawn core
+========================================
+
+The power-down and accumulation modes, the supply rejection of the sensor
+current, the model's repairs and the drawn core were reviewed before they were
+built, by reading the landed netlists, RTL and datasheet and by hand
+calculation. The findings below concern the modes and the reference, which
+are built now. R15 and R16 concern the model and are not built yet, so they
+are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The power-down row read a transient's supply, where the SAR control
+       runs in d_cosim and draws nothing, so the logic's leakage (a few
+       hundred nA at ff and 70 C) was never seen, and a comparator clocked by
+       the host drew about 30 nA more.
+     - serious
+     - The flow bench reports the routed netlist's leakage at the kit's tt
+       and ff 100 C Liberty, with a row at tt. EN gates the comparator's
+       clocks inside the block (clock_gate), so the analog row holds with the
+       clocks running.
+     - power_down_current and power_down_current_corners (wake_convert,
+       clocks running, EN low), logic_leakage (sar_flow at tt, the ff 100 C
+       figure printed), and the planted fault startup_switch_inverted, which
+       puts the start-up leg's series switch on the inverted enable and is
+       caught by wake_time
+   * - R17
+     - pbias follows vdd, so the drains of the 1:4 pair took the whole
+       supply step whether the mirror was cascoded or not, and the row looked
+       only at 30 C and word 27.
+     - moderate
+     - The pair and the mirror both have wide-swing cascodes, the mirror's
+       sources sit behind replicas of the sensor's trim switch, and the row
+       holds at 0, 30 and 70 C and words 0, 27 and 63.
+     - supply_shift at every corner (design note 11)
+   * - R18
+     - With en acting as a reset, a host that waited for SUM_DONE and then
+       dropped EN read a SUM of 0.
+     - moderate
+     - CODE, SUM and the registered AVG are cleared by rst_n alone. en low
+       holds the frame and clears the group.
+     - sar_sim reads SUM and CODE after EN falls, and sar_reset checks that
+       every output is known after reset
