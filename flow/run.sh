@@ -46,6 +46,32 @@ if grep -q sky130_fd_sc_hd__conb_1 "$results/6_final.v"; then
 fi
 
 # ==============================================================================
+# OpenSTA on the routed netlist
+# ==============================================================================
+# run_sta NAME LIBERTY WHAT loads the routed design with its parasitics at one
+# Liberty, runs the Tcl on standard input, and leaves NAME.tcl and NAME.log.
+
+run_sta() {
+    local name=$1 lib=$2 what=$3
+    {
+        cat <<TCL
+read_liberty $lib
+read_verilog $results/6_final.v
+link_design sar_control
+read_sdc $root/flow/sar_control.sdc
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+TCL
+        cat
+    } > "$name.tcl"
+    sta -no_splash -exit "$name.tcl" > "$name.log" 2>&1 \
+        || fail "OpenSTA failed on $what, see ${name#"$root"/}.log"
+    if grep -Eq '^(Error|Warning)' "$name.log"; then
+        fail "OpenSTA reported a problem on $what, see ${name#"$root"/}.log"
+    fi
+}
+
+# ==============================================================================
 # Routed timing
 # ==============================================================================
 # One corner is loaded at a time, with the extracted parasitics and a 5%
@@ -58,13 +84,8 @@ for corner in slow fast; do
     lib=$(cd "$work" && "${orfs[@]}" -s "print-$variable" | sed -n "s/^$variable: //p")
     [ -f "$lib" ] || fail "no Liberty for the $corner corner"
 
-    cat > "$work/sta_$corner.tcl" <<TCL
-read_liberty $lib
-read_verilog $results/6_final.v
-link_design sar_control
-read_sdc $root/flow/sar_control.sdc
-set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
+    log=$work/sta_$corner.log
+    run_sta "$work/sta_$corner" "$lib" "the $corner corner" <<TCL
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -75,13 +96,6 @@ report_checks -path_delay min_max -group_path_count 5 -digits 3 > $work/timing_$
 puts "setup [worst_slack -max]"
 puts "hold [worst_slack -min]"
 TCL
-
-    log=$work/sta_$corner.log
-    sta -no_splash -exit "$work/sta_$corner.tcl" > "$log" 2>&1 \
-        || fail "OpenSTA failed at the $corner corner, see ${log#"$root"/}"
-    if grep -Eq '^(Error|Warning)' "$log"; then
-        fail "OpenSTA reported a problem at the $corner corner, see ${log#"$root"/}"
-    fi
 
     for check in setup hold; do
         value=$(grep -E "^$check $number\$" "$log" | cut -d' ' -f2) || true
@@ -113,22 +127,9 @@ for name in tt ff100; do
     [ -n "$supply" ] || fail "no nom_voltage in the $corner Liberty"
 
     report=$work/power_$corner.rpt
-    cat > "$work/power_$corner.tcl" <<TCL
-read_liberty $lib
-read_verilog $results/6_final.v
-link_design sar_control
-read_sdc $root/flow/sar_control.sdc
-set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
+    run_sta "$work/power_$corner" "$lib" "the power at $corner" <<TCL
 report_power -digits 6 > $report
 TCL
-
-    log=$work/power_$corner.log
-    sta -no_splash -exit "$work/power_$corner.tcl" > "$log" 2>&1 \
-        || fail "OpenSTA failed on the power at $corner, see ${log#"$root"/}"
-    if grep -Eq '^(Error|Warning)' "$log"; then
-        fail "OpenSTA reported a problem on the power at $corner, see ${log#"$root"/}"
-    fi
 
     # The leakage is the fourth column of the Total row.
     grep -Eq '^Group +Internal +Switching +Leakage +Total' "$report" \
