@@ -16,8 +16,13 @@ runs at the crossings of process, supply and passives, each with its command.
 Section 8 covers the model of the sensor and converter, the failures met
 while it was built and its figures. Section 9 covers the trim procedure and
 the map, with the figures of `make trim`, and section 10 the OpenROAD flow of
-the SAR control with its own runs. Section 12 covers the power-down and
-accumulation modes of the SAR control, with the runs of its benches and flow.
+the SAR control with its own runs. Section 11 covers the cascoded reference
+with its power-down, the wider trim range and their benches, section 12 the
+power-down and accumulation modes of the SAR control with the runs of its
+benches and flow, and section 13 the clock period as a bench parameter and the
+conversions at 100 kS/s. Section 14 gives the whole circuit's power-down and
+wake runs.
+
 
 1 Comparator
 ============
@@ -2124,3 +2129,59 @@ circuit. The reset is now held for whole periods until the first sampling
 phase ends 12 us or more into the run (12.29 us at 100 kS/s), and is released
 0.18 of a period before a clk rise, which leaves it at 2 us at 10 kS/s.
 error_lsb is now 2.05 at 0 C and 1.60 at 70 C at tt.
+
+14 Power-down and wake of the whole circuit
+===========================================
+
+The EN pin of the analog core drives the reference's en and clock_gate, a NAND
+and an inverter for each of clk and clk1 with equal loads, so that both clocks
+of the comparator sit low while EN is low and clk1 keeps its delay after clk.
+The bench wake_convert holds EN low from the start with both clocks running,
+takes the supply current over whole clock periods from 30 us to 55 us, then
+raises EN at 60 us and reads the second frame after it. The SAR control holds
+sample high and the DAC bits low while EN is low, so the DAC sits in its
+sampling state on a discharged vbe, the worst case for the wake.
+
+The figures of `signoff sim signoff/sensor.toml wake_convert --corner
+tt,ss_cold,ff_hot --samples 0 -j 6` (schematics with the extracted comparator)
+are given below. The VREF pin sinks about 8 nA in power-down at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - power-down supply current, nA
+     - 3.82
+     - 0.54
+     - 318.4
+   * - error_lsb of the second frame, 10 kS/s
+     - 1.834
+     - 1.463
+     - 1.369
+   * - error_lsb of the second frame, 100 kS/s
+     - 1.839
+     - 1.486
+     - 1.375
+   * - done in the dropped frame
+     - 0
+     - 0
+     - 0
+   * - end of sampling after EN rises, 100 kS/s, us
+     - 14.78
+     - 14.78
+     - 14.78
+
+The reference, the sensor and the mux draw 0.56 nA of that at ff_hot in the
+wake bench (design note 11), so the rest of the 318 nA is the leakage of the
+DAC's drivers and switches, the comparator and the clock gate at 1.9 V and
+70 C. At 100 kS/s the reported frame samples 14.8 us after EN rises: two
+periods of the enable's synchroniser, the dropped frame of 16 periods and five
+periods of sampling. That covers the worst wake time of the wake bench
+(4.65 us at ss_cold under mismatch) three times over. A wake as long as the
+wake_time row's 20 us limit would be covered only by clocks up to 1.15 MHz
+(72 kS/s), where the 23 periods take 20 us.
+Each wake_convert run took 2 min 11 s of one core at 10 kS/s.
