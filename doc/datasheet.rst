@@ -12,25 +12,29 @@ dufay-thermo datasheet
 dufay-thermo is a temperature sensor with a 10-bit SAR converter, a hard IP
 block for SKY130 made for a wearable body-temperature patch. A
 sky130_fd_pr__pnp_05v5_W3p40L3p40 diode is biased by a cascoded PMOS mirror
-from a self-biased beta-multiplier reference. Six binary-weighted trim legs
-set its current from 0.7 to 1.4 of nominal. Its VBE, or in test mode the
-tester's force pad, is sampled on the bottom plates of a binary-weighted MIM
-DAC of 1024 units and converted against VREF by a comparator with a
-charge-steering preamplifier. The SAR control is synthesised from
-SystemVerilog. The host subtracts the converter offset, measured once in test
-mode, and maps the code to temperature with a table of the typical part. One
-trim at 30 C aligns each part to that table.
+from a self-biased beta-multiplier reference, cascoded on both sides so that
+the current does not follow the supply. Six binary-weighted trim legs set its
+current from 0.658 to 1.456 of nominal. Its VBE, or in test mode the tester's
+force pad, is sampled on the bottom plates of a binary-weighted MIM DAC of
+1024 units and converted against VREF by a comparator with a charge-steering
+preamplifier. The SAR control is synthesised from SystemVerilog. The host
+subtracts the converter offset, measured once in test mode, and maps the code
+to temperature with a table of the typical part. One trim at 30 C aligns each
+part to that table. EN powers the analog core down between readings, and the
+SAR control can sum 4, 16 or 64 frames into one reading. The block converts
+at 10 kS/s, or at up to 100 kS/s with a faster clock.
 
 The signal path is shown below. Pins are in capitals.
 
 ::
 
-   VDD VSS          TRIM5..0         TM  VFORCE     VREF          CLK CLK1 RST_N
-    |                  |              |    |          |             |   |    |
+   VDD VSS EN       TRIM5..0         TM  VFORCE     VREF          CLK CLK1 RST_N EN AVG1..0
+    |       |          |              |    |          |             |   |    |    |    |
   reference --> pnp_sensor --vbe--> input_mux --vin--> cap_dac --top--> comparator --> sar_control --> CODE9..0, DONE
-  beta           63 units + legs     two TGs           1024 MIM units,  charge-steering    16-period
-  multiplier     of 1 to 32, PNP                       bottom plate     preamplifier        frame
-                                                          ^                                  |
+  cascoded       52 units + legs     two TGs           1024 MIM units,  charge-steering    16-period      SUM15..0, SUM_DONE
+  beta mult.,    of 1 to 32, PNP                       bottom plate     preamplifier        frame,
+  power-down                                              ^                 ^               groups of N
+                                                          |           clock_gate (EN)        |
                                                           +---------- sample, d9..d0 --------+
 
 2 Pins
@@ -64,10 +68,17 @@ The pins of the block are listed below.
    * - TRIM5..TRIM0
      - digital input
      - Trim word of the sensor's bias current, 27 for nominal. Each step adds
-       one of 90 mirror units at word 27.
+       one of 79 mirror units at word 27.
+   * - EN
+     - digital input
+     - Enable, high to convert. Low powers the analog core down at once and
+       holds the SAR control before its next frame (section 6).
+   * - AVG1..AVG0
+     - digital input
+     - Frames summed into one reading, N = 1, 4, 16 or 64 for 0 to 3
    * - CLK
      - digital input
-     - Conversion clock, 160 kHz with a 100 ns high phase
+     - Conversion clock, 160 kHz to 1.6 MHz with a 100 ns high phase
    * - CLK1
      - digital input
      - Latch clock, CLK delayed by 35% to 60% of its high phase
@@ -80,6 +91,13 @@ The pins of the block are listed below.
    * - DONE
      - digital output
      - High for one CLK period when CODE changes
+   * - SUM15..SUM0
+     - digital output
+     - Sum of the N codes of the last complete group, at most 65472
+   * - SUM_DONE
+     - digital output
+     - High for one CLK period when SUM changes, with the DONE of the
+       group's last frame
 
 3 Operating conditions
 ======================
@@ -109,9 +127,9 @@ capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and capacitors).
      - 1.0
      -
    * - CLK frequency, kHz
-     -
+     - 
      - 160
-     -
+     - 1600
    * - CLK high phase, ns
      -
      - 100
@@ -121,9 +139,9 @@ capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and capacitors).
      - 45
      - 60
    * - conversion rate, kS/s
-     -
+     - 
      - 10
-     -
+     - 100
    * - VFORCE source resistance, kOhm
      -
      - 1
@@ -483,9 +501,10 @@ package trim/, which reads the tester's code files.
 2. TM is set low at word 27 and 16 conversions are read after the first is
    dropped. A reading more than 40 LSB from the map at 30 C is no VBE that a
    trim can use, and the part is rejected.
-3. With c the offset-corrected mean, the first word is round(90 r - 63),
-   r = exp(-(c - c30) VLSB / (n kT/q)). The word is clamped to 0..63, and the
-   part is flagged out of range when 90 r - 63 lies outside -0.5..63.5.
+3. With c the offset-corrected mean, the first word is round(79 r - 52),
+   r = exp(-(c - c30) VLSB / (n kT/q)), because word w turns on 52 + w mirror
+   units. The word is clamped to 0..63, and the part is flagged out of range
+   when 79 r - 52 lies outside -0.5..63.5.
 4. The word is stepped by one while the mean of 16 readings is watched, each
    reading after a change dropping its first conversion. Of the two words
    whose means straddle c30 the nearer is kept. Stepping stops at 0 or 63,
@@ -495,8 +514,8 @@ package trim/, which reads the tester's code files.
 
 In use the host computes T = map(code + 0.5 - offset). The map is the table
 trim/vbe_map.csv of the typical part (tt, 1.8 V, word 27, schematic), made by
-scripts/gen_trim_map.py through `make trim-map`. It holds c30 = 709.291 LSB and
-the slope n = 1.0146 that the trim formula uses. Some of its points are listed
+scripts/gen_trim_map.py through `make trim-map`. It holds c30 = 708.988 LSB,
+the slope n = 1.0146 and the 52 base units that the trim formula uses. Some of its points are listed
 below.
 
 .. list-table::
@@ -507,29 +526,29 @@ below.
      - Value, LSB
      - VBE, V
    * - 0
-     - 764.394
-     - 0.74648
+     - 764.587
+     - 0.74667
    * - 10
-     - 746.179
-     - 0.72869
+     - 746.206
+     - 0.72872
    * - 20
-     - 727.809
-     - 0.71075
+     - 727.672
+     - 0.71062
    * - 30
-     - 709.291
-     - 0.69267
+     - 708.988
+     - 0.69237
    * - 40
-     - 690.629
-     - 0.67444
+     - 690.160
+     - 0.67398
    * - 50
-     - 671.829
-     - 0.65608
+     - 671.193
+     - 0.65546
    * - 60
-     - 652.897
-     - 0.63760
+     - 652.091
+     - 0.63681
    * - 70
-     - 633.838
-     - 0.61898
+     - 632.860
+     - 0.61803
 
 `make trim` runs the procedure on the whole circuit at tt and 30 C, with the
 schematics of four blocks and the extracted comparator, three frames a
@@ -549,7 +568,7 @@ below.
    * - raw code at word 27 (mean)
      - 710
      - 710.375
-   * - computed word, 90 r - 63
+   * - computed word, 79 r - 52
      - 27.971
      - 26.72
    * - words read in sensor mode
