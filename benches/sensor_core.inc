@@ -40,4 +40,8 @@ xcdac8     vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 * The source nodes of the off trim legs float on leakage. With the default
 * tolerances they left errors of a unit's size at some words and a slow false
 * creep of the PNP current after a ramp, so the tolerances are tightened.
-.option reltol=1e-5 abstol=1e-14
+* Plain Newton iteration fails at almost every point of the cascoded
+* reference's word and temperature sweeps and ends in gmin stepping anyway,
+* so noopiter goes to gmin stepping at once, which gives the same solutions
+* in two thirds of the time.
+.option reltol=1e-5 abstol=1e-14 noopiter

@@ -58,7 +58,7 @@ The pins of the block are listed below.
    * - VREF
      - analog input
      - Converter reference, 1.0 V from the host, and the comparator's
-       reference input. Section 7 gives its load.
+       reference input. Section 9 gives its load.
    * - VFORCE
      - analog input
      - Tester force pad, converted while TM is high
@@ -430,7 +430,8 @@ was flagged out of range or rejected.
 5 Conversion frame
 ==================
 
-A frame has 16 periods of CLK, so it converts at 10 kS/s. Every register of
+A frame has 16 periods of CLK, so it converts at CLK/16: 10 kS/s at 160 kHz
+and 100 kS/s at 1.6 MHz, each with a 100 ns high phase. Every register of
 the SAR control changes on the falling edge of CLK. sample is high for five
 periods, and bits 9 to 0 are then tried for one period each. In each period
 the preamplifier evaluates while CLK is high, the latch fires on CLK1 and the
@@ -454,10 +455,11 @@ with VLSB = VREF/1024 = 0.977 mV. The timing of one period is given below.
    * - CLK falls, bit registered and next bit set
      - 100 ns
    * - DAC and top plate settled to 0.1 LSB
-     - before the next rise, 6.25 us
+     - before the next rise, 6.25 us at 160 kHz and 625 ns at 1.6 MHz
 
-The routed SAR control meets this timing with margin. The figures of
-`signoff run signoff/sensor.toml` (bench sar_flow, stock OpenROAD flow with
+The routed SAR control meets this timing with margin at the fastest clock,
+1.6 MHz, to which the SDC is set. The figures of `signoff run
+signoff/sensor.toml` (bench sar_flow, stock OpenROAD flow with
 sky130_fd_sc_hd, ss at 1.60 V and ff at 1.95 V, both at -40 C, 5% derate) are
 given below.
 
@@ -485,10 +487,62 @@ given below.
 The per-corner slacks are from `signoff sim signoff/sensor.toml sar_flow`
 during design, and the last column from the sign-off run. The SDC takes cmp
 from 35 to 64 ns after the rise of CLK and requires the outputs within 10 ns
-of its fall. RST_N must be released in the low phase of CLK, at least 1 us
-from either edge.
+of its fall. RST_N must be released in the low phase of CLK, at least 100 ns
+from either edge. EN and AVG1..AVG0 have no timing relation to CLK, because
+each enters through two synchroniser registers.
 
-6 Trim procedure and map
+6 Power-down, wake and accumulation
+===================================
+
+EN high runs the block. EN low takes effect at once: the reference's bias
+nodes go to the rails that turn their devices off, its start-up leg and the
+leg's pull-up are opened by series switches, and clock_gate holds both clocks
+of the comparator low, so that no static path from VDD to VSS conducts while
+CLK and CLK1 keep running. The SAR control holds sample high and the DAC bits
+low, and clears the group of frames in progress. CODE, SUM and the registered
+AVG keep their values, so a host may drop EN as soon as SUM_DONE has been seen
+and read SUM later. Only RST_N clears them.
+
+EN high is taken after two falling edges of CLK. The first frame is then
+converted but not reported: DONE and SUM_DONE stay low, CODE and SUM keep their
+values and the frame is not counted in a group. The second frame is the first
+reading, and its sampling phase ends 23 CLK periods after EN rises, 14.8 us at
+1.6 MHz and 148 us at 160 kHz. That covers the wake time of the analog core
+(the PNP current within 2% and vbe on the DAC within 0.25 LSB) at every clock
+up to 1.6 MHz, as section 7 gives. The first frame after RST_N is released is
+dropped in the same way.
+
+AVG1..AVG0 select N = 1, 4, 16 or 64 frames. SUM holds the sum of the N codes
+of the last complete group, at most 64 x 1023 = 65472, and SUM_DONE is high
+for one CLK period when SUM changes, with the DONE of the group's last frame.
+A change of AVG, taken after its own two synchroniser registers, restarts the
+group, and the first frame that ends after the change is not counted. EN
+rising restarts the group too. A change of TM or of the trim word is the
+host's to handle: it drops the first DONE, or the first SUM, after the
+change. The host reads T = map(SUM/N + 0.5 - offset).
+
+The timing of a reading is given below in CLK periods from EN rising.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - CLK periods after EN rises, about
+   * - enable taken, dropped frame starts
+     - 2
+   * - dropped frame ends, no DONE
+     - 18
+   * - sampling of the first reported frame ends
+     - 23
+   * - DONE of the first reported frame
+     - 34
+   * - SUM_DONE of a group of N frames
+     - 18 + 16 N
+
+@@POWER@@
+
+8 Trim procedure and map
 ========================
 
 The trim runs at one soak temperature of 30 C at the tester's supply of
@@ -599,7 +653,7 @@ trim-mode-change` converts two frames with TM falling 1 us after sample falls.
 Its first done held 513, the force pad, and its second 710, the sensor, which
 is why every reading drops its first conversion.
 
-7 VREF load
+9 VREF load
 ===========
 
 VREF supplies the DAC's top plate while it samples and the bottom plates of
@@ -671,8 +725,8 @@ The average current at 10 kS/s is the net charge times 10 kHz, at most
 through at most 12.3 pC a frame in either direction. The charge of the other
 corners and inputs lies within the range of the table.
 
-8 Curves
-========
+10 Curves
+=========
 
 The curves below are made by `make datasheet-plots` from the run folders of
 the sign-off run of section 4.
@@ -700,8 +754,8 @@ extracted):
 
 .. image:: comparator_offset.png
 
-9 Layout
-========
+11 Layout
+=========
 
 The comparator core is drawn by layout/comparator.py (21.72 um by 38.67 um),
 with its input pair as a common-centroid quad of four fingers a side. It is
@@ -710,7 +764,7 @@ schematic in LVS. The rest of the block is not drawn yet.
 
 .. image:: comparator_layout.png
 
-10 Open items
+12 Open items
 =============
 
 The items below are known and not covered by this datasheet's figures.
