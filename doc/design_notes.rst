@@ -2185,3 +2185,28 @@ periods of sampling. That covers the worst wake time of the wake bench
 wake_time row's 20 us limit would be covered only by clocks up to 1.15 MHz
 (72 kS/s), where the 23 periods take 20 us.
 Each wake_convert run took 2 min 11 s of one core at 10 kS/s.
+
+14.1 The sign-off run took 209 minutes of CPU
+---------------------------------------------
+The first clean-clone `.ci/run` with the modes, the cascoded reference and the
+100 kS/s rows passed, but took 209 minutes of user time against the budget of
+200, so that a machine of two cores would not finish within CI's two hours.
+Two causes were found. Every point of the DC word and temperature sweeps of
+reference and pnp_sensor failed plain Newton iteration and went on to gmin
+stepping (62 of the 64 words of trim_range at tt, 245 of the 264 points of
+the model's sensor_dc), which made trim_range 3.6 times slower than on the
+uncascoded reference. The NMOS cascodes take part: with both of them shorted
+out, the operating point converged directly, and holding pbias fixed did the
+same. The fixture now sets noopiter, which goes to gmin stepping at once. On
+the same runs at tt it gave the same figures to every printed digit
+(temp_error_c 0.86391 C, reference_startup 3.443 us, reference_loop_gain
+0.4453, supply_shift 0.00745 mV, wake_time 4.030 us), while trim_range took
+17 s instead of 27 s and model_trim 87 s instead of 106 s. Secondly, the row
+wake_dropped_frame named tclk_ns = 6250 and the other wake rows did not, so
+signoff ran the three 10 kS/s wake_convert runs twice. Those rows now name
+the same period.
+
+A trial with gminsteps=5 in place of the dynamic stepping printed a largest
+trim step of 1.464% against 1.266%, so the solutions of the off legs' floating
+nodes depend on the path that the solver takes. The rows were left on the
+default dynamic stepping, whose figures agree with the direct solution.
