@@ -2209,4 +2209,7 @@ the same period.
 A trial with gminsteps=5 in place of the dynamic stepping printed a largest
 trim step of 1.464% against 1.266%, so the solutions of the off legs' floating
 nodes depend on the path that the solver takes. The rows were left on the
-default dynamic stepping, whose figures agree with the direct solution.
+default dynamic stepping. At words 0 and 1 its vbe agreed to 0.1 nV with
+operating points that converged by plain Newton iteration once 5000
+iterations were allowed (464 and 1017 of them); the other words were not
+checked that way.
