@@ -21,7 +21,7 @@ save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(c
 * clk fall after its last trial
 let frame = 16 * tclk
 let t_stop = tfirst + 2 * frame + thigh
-tran 100n $&t_stop
+tran 500n $&t_stop
 
 * frame edges
 * Every edge of the read frame is found by time, from the end of its sampling

@@ -12,7 +12,10 @@
 .param tedge = 1n
 .param rclk = 500
 
-vclk  clk_src  0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {thigh - tedge} {tclk})
+* A fixture may start both clocks a whole number of periods late.
+.param tclk_start = 0
+
+vclk  clk_src  0 pulse(0 {vdd} {tclk_start + tclk/2} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk  clk_src  clk {rclk}
-vclk1 clk1_src 0 pulse(0 {vdd} {tclk/2 + clk1_delay} {tedge} {tedge} {thigh - tedge} {tclk})
+vclk1 clk1_src 0 pulse(0 {vdd} {tclk_start + tclk/2 + clk1_delay} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk1 clk1_src clk1 {rclk}

@@ -64,6 +64,11 @@ ravg1 avg1_in avg1 {rpin}
 .param reset_periods = {max(0, ceil((tsettle - tclk/2 - thigh) / tclk) - 5)}
 .param treset = {(reset_periods + 0.32) * tclk}
 .param tfirst = {(reset_periods + 2.5) * tclk + thigh}
+
+* The clocks start with the last period of the reset. The periods before only
+* wait for the kick to settle, and without clock edges they cost almost no
+* time steps.
+.param tclk_start = {reset_periods * tclk}
 vreset reset_in 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
 rreset reset_in rst_n {rpin}
 

@@ -25,7 +25,7 @@ save v(xdut.xdac.bottom8) v(xdut.xdac.bottom9)
 * clk fall after its last trial
 let frame = 16 * tclk
 let t_stop = tfirst + 2 * frame + thigh
-tran 100n $&t_stop
+tran 500n $&t_stop
 
 * frame edges
 * Every edge of the read frame is found by time, from the end of its sampling

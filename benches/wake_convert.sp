@@ -22,7 +22,7 @@ save v(xdut.vbe)
 * dropped frame and the reported one
 let frame = 16 * tclk
 let t_stop = ten + 2 * frame + 4 * tclk
-tran 100n $&t_stop
+tran 500n $&t_stop
 
 meas tran vdd_level find v(vdd) at=1u
 let half = vdd_level / 2

@@ -2206,6 +2206,19 @@ wake_dropped_frame named tclk_ns = 6250 and the other wake rows did not, so
 signoff ran the three 10 kS/s wake_convert runs twice. Those rows now name
 the same period.
 
+Those two fixes brought the second clean-clone run to 202 minutes, still over
+the budget. The whole-circuit conversions then took two thirds of it, about
+150 s each under the load of the run. At 100 kS/s the reset is held for 14
+periods while the kick of the operating point settles, and the comparator
+fired in every one of them. The clocks now start with the last period of the
+reset, so those periods have no edges. The conversion decks also take a
+500 ns print step in place of 100 ns, which raises the largest time step that
+ngspice allows in the long low phases at 10 kS/s. At tt (`signoff sim
+signoff/sensor.toml sensor_convert adc_testmode wake_convert --corner tt
+--samples 0 -j 8`) every code was the same as in the sign-off run, error_lsb
+moved by at most 0.0001 LSB and ipd_na by 0.01 nA, and a 100 kS/s conversion
+alone took 115 s instead of 164 s.
+
 A trial with gminsteps=5 in place of the dynamic stepping printed a largest
 trim step of 1.464% against 1.266%, so the solutions of the off legs' floating
 nodes depend on the path that the solver takes. The rows were left on the
