@@ -159,19 +159,19 @@ capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and capacitors).
 ============================
 
 Every row below was measured by `signoff run signoff/sensor.toml` in one run
-of `.ci/run` on a clean clone of the project on 2026-12-25 (signoff 1.6c,
-ngspice-45), the sign-off run of this datasheet. It ended in SIGNOFF PASS with
-27 of 27 items and 4 of 4 planted faults caught. Each figure is the worst over
-the corners of section 3, and over the temperatures, inputs and mismatch
-samples that the row names. The source column says whether it comes
-from the model, from schematics or from the extracted comparator. Whole-circuit
-rows run the schematics of reference, pnp_sensor, input_mux and cap_dac with
-the comparator extracted from its layout (capacitance only). Every row of the
-specification is listed first.
+of `.ci/run` on a clean clone of the project at commit 297dc3a on 2026-12-26
+(signoff 1.6c, ngspice-45), the sign-off run of this datasheet. It ended in
+SIGNOFF PASS with 42 of 42 items and 5 of 5 planted faults caught. Each figure
+is the worst over the corners of section 3, and over the temperatures, inputs,
+clock rates and mismatch samples that the row names. The source column says
+whether it comes from the model, from schematics or from the extracted
+comparator. Whole-circuit rows run the schematics of reference, pnp_sensor,
+input_mux, cap_dac and clock_gate with the comparator extracted from its
+layout (capacitance only). The rows of the specification are given first.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 14 14 12 8
+   :widths: 22 30 14 12 14 8
 
    * - Row
      - Quantity
@@ -183,31 +183,31 @@ specification is listed first.
      - Test-mode conversion of 0.25, 0.5 and 0.75 VREF through 1 kOhm
      - at most 3 LSB
      - 1.5 LSB
-     - tt, 0.5 VREF
-     - schematic, extracted comparator
+     - tt 0.75 VREF
+     - schematics, extracted comparator
    * - sensor_conversion_typical
      - Conversion of the sensor VBE at typical
      - at most 3 LSB
-     - 1.5781 LSB
+     - 1.8345 LSB
      - tt
-     - schematic, extracted comparator
+     - schematics, extracted comparator
    * - sensor_conversion_corners
      - Conversion of the sensor VBE at 0 C and 70 C
      - at most 3 LSB
-     - 2.1482 LSB
-     - ff_hot, 0 C
-     - schematic, extracted comparator
+     - 1.8599 LSB
+     - tt 0 C
+     - schematics, extracted comparator
    * - supply_current
      - Analog supply current converting 10 kS/s
      - at most 25 uA
-     - 4.5113 uA
+     - 4.6333 uA
      - tt
-     - schematic, extracted comparator
+     - schematics, extracted comparator
    * - comparator_delay
      - Comparator delay at 1 mV, slow corner
      - at most 4 ns
-     - 1.4961 ns
-     - ss_cold, 70 C
+     - 1.496 ns
+     - ss_cold 70 C
      - extracted
    * - comparator_offset
      - Comparator offset sigma, 30 samples
@@ -215,91 +215,104 @@ specification is listed first.
      - 4.304 mV
      - tt
      - extracted, mismatch
-   * - comparator_noise (stretch)
-     - Comparator input noise, .noise estimate
+   * - comparator_noise
+     - Comparator input noise, .noise estimate (stretch)
      - at most 0.5 mV
      - 0.30409 mV
      - ff_hot
-     - extracted, estimate
+     - extracted
    * - trim_range_low
      - Bias current at word 0 over word 27
      - at most 0.72
-     - 0.70451
+     - 0.6583
      - ff_hot
      - schematic
    * - trim_range_high
      - Bias current at word 63 over word 27
      - at least 1.38
-     - 1.394
+     - 1.4556
      - ff_hot
      - schematic
    * - trim_step
      - Largest step between adjacent words
      - at most 2 %
-     - 1.1108 %
-     - ss_cold
+     - 1.2656 %
+     - tt
      - schematic
    * - reference_startup
-     - Reference settling after 1 us and 1 ms ramps
+     - Reference settling after 1 us and 1 ms supply ramps
      - at most 20 us
-     - 3.4472 us
-     - ss_cold, 1 us ramp
+     - 3.983 us
+     - ss_cold 1 us ramp
      - schematic
    * - model_agreement
      - Model against transistors on the VBE code
      - at most 2 LSB
-     - 1 LSB
-     - ff_hot
-     - model, schematic, extracted comparator
+     - 0 LSB
+     - tt
+     - model against schematics, extracted comparator
    * - temperature_error
      - Error after one-point trim, 0 to 70 C, 1.7 to 1.9 V, 10 samples a corner
      - at most 2.5 C
-     - 1.1572 C
-     - ff_hot, sample 3
+     - 1.1033 C
+     - ff_hot sample 3
      - model
-   * - temperature_error_body (stretch)
-     - Error after one-point trim, 30 to 45 C
+   * - temperature_error_body
+     - Same over 30 to 45 C (stretch)
      - at most 1 C
-     - 1.0632 C, missed
-     - ff_hot, sample 7
+     - 0.93453 C
+     - ff_hot sample 3
      - model
-   * - logic_bench, logic_bench_coverage
-     - Self-checking bench of the SAR control
-     - 0 failures, at least 1024 codes
-     - 0, 1024
-     - 
-     - RTL, Verilator
-   * - logic_reset, logic_reset_length
-     - Reset test in Icarus
-     - 0 unknown bits, at least 32 cycles
-     - 0, 64
-     - 
-     - RTL, Icarus
+   * - logic_bench
+     - Failed checks of the SAR control bench
+     - 0
+     - 0
+     - tt
+     - RTL
+   * - logic_bench_coverage
+     - Codes converted and checked
+     - at least 1024
+     - 1024
+     - tt
+     - RTL
+   * - logic_reset
+     - Unknown output bits after reset
+     - 0
+     - 0
+     - tt
+     - RTL
+   * - logic_reset_length
+     - Clock cycles checked after reset
+     - at least 32
+     - 96
+     - tt
+     - RTL
    * - logic_setup_slack
-     - Worst setup slack, routed, slow and fast, 5% derate
+     - Setup slack at 1.6 MHz, slow and fast Liberty, 5% derate
      - at least 0 ns
-     - 7.1097 ns
-     - ss, 1.60 V
+     - 6.8647 ns
+     - tt
      - routed netlist
    * - logic_hold_slack
-     - Worst hold slack, routed, slow and fast, 5% derate
+     - Hold slack, slow and fast Liberty, 5% derate
      - at least 0 ns
-     - 0.2429 ns
-     - ff, 1.95 V
+     - 0.1156 ns
+     - tt
      - routed netlist
    * - logic_routing
      - Routing violations
      - 0
      - 0
-     - 
+     - tt
      - routed netlist
 
-The rows below are the project's own, on stability, start-up, monotonicity
-and matching, from the same run.
+The rows below are the project's own. They hold the modes, the supply
+rejection, the trim range's margins and the mismatch that the rows above
+leave out.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 14 14 12 8
+   :widths: 22 30 14 12 14 8
 
    * - Row
      - Quantity
@@ -308,67 +321,157 @@ and matching, from the same run.
      - Where
      - Source
    * - reference_loop_gain
-     - Return ratio of the reference loop, 0 C and 70 C
+     - Return ratio of the reference loop at 0 C and 70 C
      - at most 1
-     - 0.43577
-     - ss_cold, 0 C
+     - 0.44735
+     - ff_hot 0 C
      - schematic
+   * - supply_shift
+     - VBE change from 1.7 V to 1.9 V at 0, 30, 70 C and words 0, 27, 63
+     - at most 0.1 mV
+     - 0.012132 mV
+     - ff_hot
+     - schematic
+   * - trim_range_low_margin
+     - Bias current at word 0 over word 27, 3% inside 0.72
+     - at most 0.6984
+     - 0.6583
+     - ff_hot
+     - schematic
+   * - trim_range_high_margin
+     - Bias current at word 63 over word 27, 3% beyond 1.38
+     - at least 1.4214
+     - 1.4556
+     - ff_hot
+     - schematic
+   * - trim_monotonic
+     - Words whose current does not rise
+     - 0
+     - 0
+     - tt
+     - schematic
+   * - sensor_conversion_fast
+     - Conversion of the sensor VBE at 0 C and 70 C, 100 kS/s
+     - at most 3 LSB
+     - 1.8651 LSB
+     - tt 100 kS/s 0 C
+     - schematics, extracted comparator
+   * - testmode_conversion_fast
+     - Test-mode conversion of 0.25 and 0.75 VREF, 100 kS/s
+     - at most 3 LSB
+     - 1.5 LSB
+     - tt 100 kS/s 0.75 VREF
+     - schematics, extracted comparator
+   * - power_down_current
+     - Analog supply with EN low, clocks running, typical
+     - at most 100 nA
+     - 3.827 nA
+     - tt 10 kS/s
+     - schematics, extracted comparator
+   * - power_down_current_corners
+     - Analog supply with EN low, clocks running
+     - at most 500 nA
+     - 318.37 nA
+     - ff_hot 10 kS/s
+     - schematics, extracted comparator
+   * - wake_time
+     - Wake from EN to PNP current within 2% and vbe within 0.25 LSB
+     - at most 20 us
+     - 4.4172 us
+     - ss_cold
+     - schematic
+   * - wake_conversion
+     - Second frame after EN rises, 10 kS/s
+     - at most 3 LSB
+     - 1.8335 LSB
+     - tt 10 kS/s
+     - schematics, extracted comparator
+   * - wake_conversion_fast
+     - Second frame after EN rises, 100 kS/s
+     - at most 3 LSB
+     - 1.8394 LSB
+     - tt 100 kS/s
+     - schematics, extracted comparator
+   * - wake_dropped_frame
+     - DONE pulses in the dropped frame, 10 and 100 kS/s
+     - 0
+     - 0
+     - tt 10 kS/s
+     - schematics, extracted comparator
+   * - logic_leakage
+     - Leakage of the routed SAR control, tt Liberty
+     - at most 20 nA
+     - 1.1873 nA
+     - tt
+     - routed netlist
    * - temperature_error_typical
      - Error after one-point trim, typical part without mismatch
      - at most 2.5 C
-     - 0.97285 C
+     - 0.86391 C
      - tt
      - model
-   * - trim_monotonic
-     - Adjacent words whose current does not rise
-     - 0
-     - 0
-     - every corner
-     - schematic
    * - trim_step_mismatch
-     - Largest trim step, 30 samples
+     - Largest word step, 30 samples
      - at most 2 %
-     - 1.4476 %
-     - tt, sample 2
+     - 1.7465 %
+     - tt sample 25
      - schematic, mismatch
    * - trim_monotonic_mismatch
      - Words whose current does not rise, 30 samples
      - 0
      - 0
-     - tt
+     - tt sample 9
+     - schematic, mismatch
+   * - trim_range_low_margin_mismatch
+     - Word 0 over word 27, 30 samples
+     - at most 0.6984
+     - 0.66158
+     - tt sample 25
+     - schematic, mismatch
+   * - trim_range_high_margin_mismatch
+     - Word 63 over word 27, 30 samples
+     - at least 1.4214
+     - 1.4521
+     - tt sample 11
      - schematic, mismatch
    * - reference_startup_mismatch
      - Reference settling after a 1 us ramp, 30 samples
      - at most 20 us
-     - 3.5156 us
-     - ss_cold, sample 11
+     - 4.1636 us
+     - ss_cold 1 us ramp sample 15
+     - schematic, mismatch
+   * - wake_time_mismatch
+     - Wake time, 30 samples
+     - at most 20 us
+     - 4.642 us
+     - ss_cold sample 15
      - schematic, mismatch
    * - comparator_offset_cold
      - Comparator offset sigma at 0 C, 30 samples
      - at most 12 mV
-     - 4.2837 mV
+     - 4.2833 mV
      - tt
      - extracted, mismatch
    * - comparator_offset_hot
      - Comparator offset sigma at 70 C, 30 samples
      - at most 12 mV
-     - 4.3359 mV
+     - 4.3361 mV
      - tt
      - extracted, mismatch
-   * - comparator_offset_drift (stretch)
-     - Offset drift from 0 C to 70 C, 3 sigma about the mean
+   * - comparator_offset_drift
+     - Offset drift 0 C to 70 C, 3 sigma about the mean (stretch)
      - within 0.358 mV
-     - 0.40969 mV, missed
+     - 0.40801 mV, missed
      - tt
      - extracted, mismatch
 
-The two stretch rows print and gate nothing. temperature_error_body is
-missed at ff_hot, where 4 of 10 samples lie above 1 C, because a single
-conversion carries 0.4 to 0.5 C of comparator noise at 3 sigma. An averaging
-mode, which is not part of this block, would meet it. comparator_offset_drift
-is missed because the drawn wiring lowers the preamplifier's gain. The offset
-drift enters the temperature error as err_offset_drift_c, at most 0.151 C in
-the 31 model_trim runs of the same sign-off run.
+The two stretch rows print and gate nothing. temperature_error_body is met in
+this run at 0.935 C, where the landed design before the cascoded reference
+printed 1.063 C, because the supply term fell from 0.16 C to under 0.004 C.
+comparator_offset_drift is missed because the drawn wiring lowers the
+preamplifier's gain. The offset drift enters the temperature error as
+err_offset_drift_c, at most 0.150 C in the 31 model_trim runs of the same
+sign-off run.
 
 The contributions to temperature_error that model_trim prints are given below
 for the worst sample of each corner in the same run. Each is a readout with
@@ -379,52 +482,53 @@ that one effect alone, against the part trimmed exactly at 1.8 V.
    :widths: 34 22 22 22
 
    * - Figure, C
-     - tt (sample 7)
-     - ss_cold (sample 1)
+     - tt (sample 6)
+     - ss_cold (sample 6)
      - ff_hot (sample 3)
    * - temp_error_c, noiseless part plus 3 sigma of noise
-     - 1.053
-     - 1.118
-     - 1.157
-   * - noiseless part (at 69.3 C, 69.1 C, 0.5 C)
-     - 0.600
-     - 0.705
-     - 0.646
+     - 0.867
+     - 0.894
+     - 1.103
+   * - noiseless part (at 66.3 C, 69.3 C, 1.6 C, all at 1.7 V)
+     - 0.417
+     - 0.483
+     - 0.597
    * - quantization
-     - 0.273
-     - 0.275
-     - 0.274
+     - 0.272
+     - 0.271
+     - 0.271
    * - trim step, means of 16 and offset reading
-     - 0.094
-     - 0.102
-     - 0.119
+     - 0.088
+     - 0.176
+     - 0.200
    * - offset drift
-     - 0.085
-     - 0.009
-     - 0.151
+     - 0.045
+     - 0.057
+     - 0.150
    * - supply, 1.7 V and 1.9 V against 1.8 V
-     - 0.159
-     - 0.170
-     - 0.161
+     - 0.002
+     - 0.001
+     - 0.004
    * - curvature against the map
-     - 0.019
-     - 0.210
-     - 0.022
+     - 0.035
+     - 0.011
+     - 0.063
    * - noise, 3 sigma of one conversion
-     - 0.453
-     - 0.414
-     - 0.511
+     - 0.451
+     - 0.411
+     - 0.506
    * - comparator noise estimate, mV
-     - 0.268
-     - 0.244
+     - 0.269
+     - 0.245
      - 0.302
    * - applied trim word
-     - 27
      - 24
-     - 36
+     - 19
+     - 32
 
-Over the 30 mismatch samples the applied word ranged from 21 to 36, and no part
-was flagged out of range or rejected.
+Over the 30 mismatch samples the applied word ranged from 19 to 34, and no part
+was flagged out of range or rejected. The supply term was 0.16 to 0.17 C before
+the reference was cascoded.
 
 
 5 Conversion frame
@@ -472,20 +576,22 @@ given below.
      - fast
      - row
    * - setup slack, ns
-     - 7.110
-     - 8.989
-     - 7.1097
+     - 6.865
+     - 8.886
+     - 6.8647
    * - hold slack, ns
-     - 0.743
-     - 0.243
-     - 0.2429
+     - 0.128
+     - 0.116
+     - 0.1156
    * - routing violations
      - 
      - 
      - 0
 
-The per-corner slacks are from `signoff sim signoff/sensor.toml sar_flow`
-during design, and the last column from the sign-off run. The SDC takes cmp
+The per-corner slacks are from the bench's log in the sign-off run, and the
+last column is the row. The routed design holds 377 cells, 75 of them
+registers (dfrtn_1). The worst hold path is the removal check of the enable
+synchroniser's output on the group registers. The SDC takes cmp
 from 35 to 64 ns after the rise of CLK and requires the outputs within 10 ns
 of its fall. RST_N must be released in the low phase of CLK, at least 100 ns
 from either edge. EN and AVG1..AVG0 have no timing relation to CLK, because
@@ -540,7 +646,137 @@ The timing of a reading is given below in CLK periods from EN rising.
    * - SUM_DONE of a group of N frames
      - 18 + 16 N
 
-@@POWER@@
+7 Power, energy and supply
+==========================
+
+The analog supply current of one reported frame and its energy are given
+below at both rates (sensor_convert, whole circuit, sign-off run of section
+4). The static bias of the reference and the sensor dominates, so the
+current hardly changes with the rate and the energy of one conversion falls
+tenfold at 100 kS/s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner, temperature
+     - 10 kS/s, uA
+     - 10 kS/s, pJ
+     - 100 kS/s, uA
+     - 100 kS/s, pJ
+   * - tt, 0 C
+     - 4.391
+     - 790
+     - 4.935
+     - 88.8
+   * - tt, 27 C
+     - 4.633
+     - 834
+     - 5.195
+     - 93.5
+   * - tt, 70 C
+     - 5.056
+     - 910
+     - 5.639
+     - 101.5
+   * - ss_cold, 0 C
+     - 3.945
+     - 671
+     - 4.461
+     - 75.8
+   * - ss_cold, 70 C
+     - 4.514
+     - 767
+     - 5.052
+     - 85.9
+   * - ff_hot, 0 C
+     - 5.057
+     - 961
+     - 5.652
+     - 107.4
+   * - ff_hot, 70 C
+     - 6.143
+     - 1167
+     - 6.795
+     - 129.1
+
+The tt, 27 C figure at 100 kS/s is the reported frame of wake_convert, the
+only whole-circuit run of the sign-off at that rate and temperature. A
+reading of N frames costs N + 1 frames and the two periods of the enable's
+synchroniser from EN rising. At tt and 27 C, with the frame energies above,
+its energy is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Reading
+     - 10 kS/s
+     - 100 kS/s
+   * - N = 1, nJ
+     - 1.77
+     - 0.199
+   * - N = 16, nJ
+     - 14.28
+     - 1.601
+   * - N = 64, nJ
+     - 54.31
+     - 6.089
+
+Between readings EN is low. The analog supply current with EN low and CLK and
+CLK1 running, taken over whole clock periods from 30 to 55 us into the run of
+wake_convert, is given below with the leakage of the routed SAR control, which
+the cosimulation cannot show. The logic's figure comes from OpenSTA's
+report_power on the routed netlist with its parasitics (sar_flow) at the
+kit's Liberty corners, of which none lies at 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - analog core, EN low, 10 kS/s clocks, nA
+     - 3.83
+     - 0.56
+     - 318.4
+   * - analog core, EN low, 100 kS/s clocks, nA
+     - 3.85
+     - 0.68
+     - 318.5
+   * - SAR control leakage, tt 25 C 1.80 V Liberty, nA
+     - 1.19
+     -
+     -
+   * - SAR control leakage, ff 100 C 1.95 V Liberty, nA
+     -
+     -
+     - 2889
+
+The hot fast figure of the logic is an upper bound beyond the temperature
+range, and its 75 registers give 1.36 uA of it. At one N = 16 reading a second
+at 10 kS/s and tt, the average supply is about 14.3 nJ/s over 1.8 V, 7.9 nA,
+plus the power-down current, so the power-down current sets the average.
+
+EN rising wakes the core from its zero-current state. The wake time, from EN
+rising until the PNP current stays within 2% of its conducting value and vbe,
+loaded by the DAC's 11.5 pF in its sampling state, within 0.25 LSB of its
+final value, was 4.03 us at tt, 4.42 us at ss_cold and 3.67 us at ff_hot
+(wake, trim word 27), and at most 4.64 us over 30 mismatch samples at
+ss_cold. The first reported frame samples 23 periods after EN rises, 14.8 us
+at 1.6 MHz, so every clock up to 1.6 MHz covers it.
+
+The cascoded reference holds the sensor current against the supply. VBE moved
+by at most 0.0075 mV at tt, 0.0037 mV at ss_cold and 0.0121 mV at ff_hot
+between 1.7 V and 1.9 V, over 0, 30 and 70 C and trim words 0, 27 and 63
+(supply_shift), against 0.1 mV for the row. The trim range is 0.6583 to
+1.4556 of the current at word 27 at every corner, 8.6% inside the
+specification's 0.72 and 5.5% beyond its 1.38. Over 30 mismatch samples at
+tt the worst ends were 0.6616 and 1.4521 (8.1% and 5.2% to spare), and the
+largest step 1.746%.
+
 
 8 Trim procedure and map
 ========================
@@ -605,7 +841,7 @@ below.
      - 0.61803
 
 `make trim` runs the procedure on the whole circuit at tt and 30 C, with the
-schematics of four blocks and the extracted comparator, three frames a
+schematics of five blocks and the extracted comparator, two kept frames a
 reading. `make trim-model` runs it on the model at tt. Their figures are given
 below.
 
@@ -621,37 +857,39 @@ below.
      - 1.5
    * - raw code at word 27 (mean)
      - 710
-     - 710.375
+     - 710.06
    * - computed word, 79 r - 52
-     - 27.971
-     - 26.72
+     - 26.964
+     - 26.783
    * - words read in sensor mode
-     - 27, 28
-     - 27, 26
+     - 27, 26, 25
+     - 27, 26, 25
    * - applied word
-     - 27
-     - 27
+     - 26
+     - 26
    * - residual, LSB
-     - -0.291 (0.157 C)
-     - 0.084
+     - 0.012 (-0.007 C)
+     - 0.012
    * - frames a reading, first dropped
      - 3
      - 17
    * - wall time
-     - 12 min 52 s
-     - 68 s (alone)
+     - 14 min 11 s
+     - about 90 s (alone)
 
 `make trim` ran `signoff sim signoff/sensor.toml trim_circuit --corner tt
---samples 0 --at temp=30 --at vdd=1.8 -j 3` once, and its figures are those of
-design note 9.5. At the ss and ff process corners (`make trim
-TRIM_CORNERS="ss_cold ff_hot"`, 30 C and 1.8 V) the applied words were 22 and
-33, each with a residual of -0.291 LSB and no flag. The transistors are noiseless, so each of its means is a whole
-code and its residual is known only to within one LSB. The model column is
+--samples 0 --at temp=30 --at vdd=1.8 -j 3` once on commit 54ef011, whose
+circuits are those of the sign-off run. The SAR control does not report the
+first frame after reset, so each of its transients converts one frame more
+than the reading keeps. The transistors are noiseless, so each of its means
+is a whole code and its residual is known only to within one LSB. It was not
+run at the ss and ff corners on these circuits. The model column is
 model_trim at tt without mismatch in the sign-off run of section 4 (the row
 temperature_error_typical), which `make trim-model` reruns. `make
-trim-mode-change` converts two frames with TM falling 1 us after sample falls.
-Its first done held 513, the force pad, and its second 710, the sensor, which
-is why every reading drops its first conversion.
+trim-mode-change` converts two reported frames with TM falling 1 us after
+sample falls. Its first done held 513, the force pad, and its second 710, the
+sensor, which is why every reading drops its first conversion (design note
+12, before the cascoded reference was merged).
 
 9 VREF load
 ===========
@@ -659,9 +897,10 @@ is why every reading drops its first conversion.
 VREF supplies the DAC's top plate while it samples and the bottom plates of
 the bits set during the trials, and it is also the comparator's reference
 input. Its charge depends on the input, so it is given below for the sensor
-and for test-mode inputs, over the 16 periods of one frame at 10 kS/s. The
-charge sourced and sunk are taken apart because the host's reference must
-deliver the one and absorb the other within each frame.
+and for test-mode inputs, over the 16 periods of one reported frame, at
+10 kS/s and at 100 kS/s (before and after the slash). The charge sourced and
+sunk are taken apart because the host's reference must deliver the one and
+absorb the other within each frame.
 
 .. list-table::
    :header-rows: 1
@@ -674,56 +913,61 @@ deliver the one and absorb the other within each frame.
      - Sunk, pC
    * - sensor, tt, 0 C
      - 766
-     - -1.71
-     - 6.80
-     - 8.51
+     - 6.61 / 6.61
+     - 7.19 / 7.17
+     - 0.58 / 0.57
    * - sensor, tt, 27 C
      - 716
-     - -0.10
-     - 7.18
-     - 7.28
+     - 7.02 / 7.01
+     - 7.46 / 7.44
+     - 0.45 / 0.43
    * - sensor, tt, 70 C
-     - 635
-     - 2.62
-     - 7.83
-     - 5.21
-   * - sensor, ss_cold, 0 C
-     - 767
-     - -4.20
-     - 8.08
-     - 12.28
-   * - sensor, ff_hot, 70 C
-     - 633
-     - 4.34
-     - 6.53
-     - 2.19
+     - 634
+     - 7.64 / 7.64
+     - 8.13 / 8.11
+     - 0.49 / 0.48
+   * - sensor, ss_cold, 70 C
+     - 636
+     - 9.12 / 9.12
+     - 9.61 / 9.58
+     - 0.49 / 0.47
+   * - sensor, ff_hot, 0 C
+     - 764
+     - 5.49 / 5.49
+     - 6.06 / 6.06
+     - 0.57 / 0.56
    * - VFORCE 0.25 VREF, tt
      - 256
-     - 9.55
-     - 9.67
-     - 0.12
+     - 9.54 / 9.55
+     - 9.69 / 9.68
+     - 0.14 / 0.13
    * - VFORCE 0.5 VREF, tt
      - 513
-     - 8.42
-     - 8.54
-     - 0.13
+     - 8.41
+     - 8.58
+     - 0.16
    * - VFORCE 0.75 VREF, tt
      - 769
-     - 6.59
-     - 6.72
-     - 0.13
+     - 6.58 / 6.58
+     - 6.79 / 6.77
+     - 0.20 / 0.19
    * - VFORCE 0.25 VREF, ss_cold
      - 256
-     - 11.42
-     - 11.52
-     - 0.11
+     - 11.42 / 11.42
+     - 11.56 / 11.55
+     - 0.14 / 0.13
 
 The figures are from the whole-circuit frames of the sign-off run of section
 4 (sensor_convert and adc_testmode, schematics with the extracted comparator).
-The average current at 10 kS/s is the net charge times 10 kHz, at most
-0.114 uA (ss_cold, 0.25 VREF), and the host's reference must hold VREF
-through at most 12.3 pC a frame in either direction. The charge of the other
-corners and inputs lies within the range of the table.
+Mid-scale was converted at 10 kS/s only. The charge of a frame hardly
+depends on the rate, so the average current is the net charge times the
+frame rate: at most 0.114 uA at 10 kS/s and 1.14 uA at 100 kS/s (ss_cold,
+0.25 VREF). The host's reference must hold VREF through at most 11.6 pC a
+frame in either direction. The charge of the other corners and inputs lies
+within the range of the table. In power-down the DAC holds its sampling
+state, and the VREF pin returned 8 to 9 nA to the host's reference in the
+power-down window of wake_convert (30 to 55 us into the run, every corner).
+Where that current comes from was not traced.
 
 10 Curves
 =========
@@ -769,15 +1013,24 @@ schematic in LVS. The rest of the block is not drawn yet.
 
 The items below are known and not covered by this datasheet's figures.
 
-- Only the comparator is drawn. The reference, the sensor, the mux, the DAC
-  and the routed SAR control are not yet placed in one layout, so their
-  figures come from schematics with estimated wire loads.
-- The stretch rows temperature_error_body and comparator_offset_drift are
-  missed, as section 4 says.
+- Only the comparator is drawn. The reference, the sensor, the mux, the DAC,
+  the clock gate and the routed SAR control are not yet placed in one layout,
+  so their figures come from schematics with estimated wire loads.
+- The model is the single-conversion model of section 4. It takes VREF as
+  exact and equal at trim and in use, the DAC as ideal, the converter offset
+  as a line through three searches and the noise from one temperature, and
+  it does not yet model the averaged readout, so no accuracy figure is given
+  for N above 1. The trim procedure still reads 16 conversions a word, not a
+  SUM of 64 frames.
+- The stretch row comparator_offset_drift is missed, as section 4 says.
 - Antenna and density rules of the comparator layout were not run.
-- The sf and fs crossings and mismatch at the crossings were not run, and
-  `make trim` ran at the tt, ss and ff process corners without mismatch only.
+- The whole-circuit and comparator benches were not run again at the
+  crossings on these circuits (the reference's short benches were), the sf
+  and fs crossings and mismatch at the crossings were not run, and `make trim`
+  ran at tt only on these circuits.
 - The converter offset that the model uses depends on the code (design note
   8.2). The test-mode offset is taken at code 512 and the sensor converts near
   code 700, and the model does not carry that difference, which is estimated
   at 0.05 C at 70 C.
+- The logic's leakage is known at the kit's tt 25 C and ff 100 C Liberty
+  corners only, and the latter gives 2.9 uA.

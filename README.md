@@ -88,47 +88,95 @@ below is made by `make layout-png`.
 ## 4 Results
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions,
-every row with its figure, the conversion frame, the trim procedure and map,
-the load on the VREF pin and the main curves. The table below gives every row
-of `.ci/run` on a clean clone of main with an empty HOME on 2026-12-25
-(signoff 1.6c, ngspice-45), taken from the spec/table.md of its `signoff run
-signoff/sensor.toml`. That ended in SIGNOFF PASS, with 27 of 27 items and 4 of
-4 planted faults, and signoff/comparator.toml in SIGNOFF PASS too. The source
+every row with its figure, the conversion frame, the modes and their timing,
+power and energy, the trim procedure and map, the load on the VREF pin and the
+main curves. `signoff run CONFIG` checks a whole configuration and prints its
+verdict, while `signoff sim CONFIG BENCH --corner C` runs one bench at one
+corner and prints its figures and rows, which is how single benches are run
+while designing. The tables below give every row of `.ci/run` on a clean
+clone of main at commit 297dc3a with an empty HOME on 2026-12-26 (signoff
+1.6c, ngspice-45), taken from the spec/values.csv of its `signoff run
+signoff/sensor.toml`. That ended in SIGNOFF PASS, with 42 of 42 items and 5 of
+5 planted faults, and signoff/comparator.toml in SIGNOFF PASS too. The source
 column says whether a figure comes from the model, the extracted comparator or
-schematics alone. A whole-circuit row runs the schematics of the other four
-blocks with the extracted comparator. Rows below the line are the project's
-own.
+schematics alone. A whole-circuit row runs the schematics of the other five
+blocks with the extracted comparator. The rows of the specification are
+these:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| testmode_conversion | at most 3 LSB | 1.5 LSB | tt vin_frac=0.5 | schematics, extracted comparator | met |
-| sensor_conversion_typical | at most 3 LSB | 1.5781 LSB | tt | schematics, extracted comparator | met |
-| sensor_conversion_corners | at most 3 LSB | 2.1482 LSB | ff_hot temp=0 | schematics, extracted comparator | met |
-| supply_current | at most 25 uA | 4.5113 uA | tt | schematics, extracted comparator | met |
-| comparator_delay (sensor and comparator configurations) | at most 4 ns | 1.4961 ns | ss_cold temp=70 | extracted | met |
-| comparator_offset | sigma at most 12 mV | 4.304 mV | tt, 30 samples | extracted | met |
-| comparator_noise (stretch) | at most 0.5 mV | 0.30409 mV | ff_hot | extracted, .noise estimate | met |
-| trim_range_low | at most 0.72 | 0.70451 | ff_hot | schematic | met |
-| trim_range_high | at least 1.38 | 1.394 | ff_hot | schematic | met |
-| trim_step | at most 2 % | 1.1108 % | ss_cold | schematic | met |
-| reference_startup | at most 20 us | 3.4472 us | ss_cold ramp_us=1 | schematic | met |
-| model_agreement | at most 2 LSB | 1 LSB | ff_hot | model against schematics with the extracted comparator | met |
-| temperature_error | at most 2.5 C | 1.1572 C | ff_hot sample 3 of 10 | model | met |
-| temperature_error_body (stretch) | at most 1 C | 1.0632 C | ff_hot sample 7 of 10 | model | missed, printed only |
-| logic_bench, logic_bench_coverage | 0 failures, at least 1024 codes | 0, 1024 | tt | RTL | met |
-| logic_reset, logic_reset_length | 0 unknown bits, at least 32 cycles | 0, 64 | tt | RTL | met |
-| logic_setup_slack | at least 0 ns | 7.1097 ns | slow Liberty, 5% derate | routed netlist | met |
-| logic_hold_slack | at least 0 ns | 0.2429 ns | fast Liberty, 5% derate | routed netlist | met |
-| logic_routing | 0 | 0 | | routed netlist | met |
-| reference_loop_gain | at most 1 | 0.43577 | ss_cold temp=0 | schematic | met |
-| temperature_error_typical | at most 2.5 C | 0.97285 C | tt, no mismatch | model | met |
-| trim_monotonic | at most 0 | 0 | every corner | schematic | met |
-| trim_step_mismatch | at most 2 % | 1.4476 % | tt sample 2 of 30 | schematic | met |
-| trim_monotonic_mismatch | at most 0 | 0 | tt, 30 samples | schematic | met |
-| reference_startup_mismatch | at most 20 us | 3.5156 us | ss_cold ramp_us=1 sample 11 of 30 | schematic | met |
-| comparator_offset_cold | sigma at most 12 mV | 4.2837 mV | tt at 0 C, 30 samples | extracted | met |
-| comparator_offset_hot | sigma at most 12 mV | 4.3359 mV | tt at 70 C, 30 samples | extracted | met |
-| comparator_offset_drift (stretch) | 3 sigma within 0.358 mV | 0.40969 mV | tt, 30 samples | extracted | missed, printed only |
+| testmode_conversion | at most 3 LSB | 1.5 LSB | tt 0.75 VREF | schematics, extracted comparator | met |
+| sensor_conversion_typical | at most 3 LSB | 1.8345 LSB | tt | schematics, extracted comparator | met |
+| sensor_conversion_corners | at most 3 LSB | 1.8599 LSB | tt 0 C | schematics, extracted comparator | met |
+| supply_current | at most 25 uA | 4.6333 uA | tt | schematics, extracted comparator | met |
+| comparator_delay | at most 4 ns | 1.496 ns | ss_cold 70 C | extracted | met |
+| comparator_offset | at most 12 mV | 4.304 mV | tt | extracted, mismatch | met |
+| comparator_noise (stretch) | at most 0.5 mV | 0.30409 mV | ff_hot | extracted | met |
+| trim_range_low | at most 0.72 | 0.6583 | ff_hot | schematic | met |
+| trim_range_high | at least 1.38 | 1.4556 | ff_hot | schematic | met |
+| trim_step | at most 2 % | 1.2656 % | tt | schematic | met |
+| reference_startup | at most 20 us | 3.983 us | ss_cold 1 us ramp | schematic | met |
+| model_agreement | at most 2 LSB | 0 LSB | tt | model against schematics, extracted comparator | met |
+| temperature_error | at most 2.5 C | 1.1033 C | ff_hot sample 3 | model | met |
+| temperature_error_body (stretch) | at most 1 C | 0.93453 C | ff_hot sample 3 | model | met |
+| logic_bench | 0 | 0 | tt | RTL | met |
+| logic_bench_coverage | at least 1024 | 1024 | tt | RTL | met |
+| logic_reset | 0 | 0 | tt | RTL | met |
+| logic_reset_length | at least 32 | 96 | tt | RTL | met |
+| logic_setup_slack | at least 0 ns | 6.8647 ns | tt | routed netlist | met |
+| logic_hold_slack | at least 0 ns | 0.1156 ns | tt | routed netlist | met |
+| logic_routing | 0 | 0 | tt | routed netlist | met |
+
+The rows of the project's own are these:
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| reference_loop_gain | at most 1 | 0.44735 | ff_hot 0 C | schematic | met |
+| supply_shift | at most 0.1 mV | 0.012132 mV | ff_hot | schematic | met |
+| trim_range_low_margin | at most 0.6984 | 0.6583 | ff_hot | schematic | met |
+| trim_range_high_margin | at least 1.4214 | 1.4556 | ff_hot | schematic | met |
+| trim_monotonic | 0 | 0 | tt | schematic | met |
+| sensor_conversion_fast | at most 3 LSB | 1.8651 LSB | tt 100 kS/s 0 C | schematics, extracted comparator | met |
+| testmode_conversion_fast | at most 3 LSB | 1.5 LSB | tt 100 kS/s 0.75 VREF | schematics, extracted comparator | met |
+| power_down_current | at most 100 nA | 3.827 nA | tt 10 kS/s | schematics, extracted comparator | met |
+| power_down_current_corners | at most 500 nA | 318.37 nA | ff_hot 10 kS/s | schematics, extracted comparator | met |
+| wake_time | at most 20 us | 4.4172 us | ss_cold | schematic | met |
+| wake_conversion | at most 3 LSB | 1.8335 LSB | tt 10 kS/s | schematics, extracted comparator | met |
+| wake_conversion_fast | at most 3 LSB | 1.8394 LSB | tt 100 kS/s | schematics, extracted comparator | met |
+| wake_dropped_frame | 0 | 0 | tt 10 kS/s | schematics, extracted comparator | met |
+| logic_leakage | at most 20 nA | 1.1873 nA | tt | routed netlist | met |
+| temperature_error_typical | at most 2.5 C | 0.86391 C | tt | model | met |
+| trim_step_mismatch | at most 2 % | 1.7465 % | tt sample 25 | schematic, mismatch | met |
+| trim_monotonic_mismatch | 0 | 0 | tt sample 9 | schematic, mismatch | met |
+| trim_range_low_margin_mismatch | at most 0.6984 | 0.66158 | tt sample 25 | schematic, mismatch | met |
+| trim_range_high_margin_mismatch | at least 1.4214 | 1.4521 | tt sample 11 | schematic, mismatch | met |
+| reference_startup_mismatch | at most 20 us | 4.1636 us | ss_cold 1 us ramp sample 15 | schematic, mismatch | met |
+| wake_time_mismatch | at most 20 us | 4.642 us | ss_cold sample 15 | schematic, mismatch | met |
+| comparator_offset_cold | at most 12 mV | 4.2833 mV | tt | extracted, mismatch | met |
+| comparator_offset_hot | at most 12 mV | 4.3361 mV | tt | extracted, mismatch | met |
+| comparator_offset_drift (stretch) | within 0.358 mV | 0.40801 mV | tt | extracted, mismatch | missed, printed only |
+
+The modes' figures of the same run are summarised below. doc/datasheet.rst,
+sections 6 and 7, gives them in full.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| analog supply with EN low, clocks running, nA | 3.83 | 0.56 | 318.4 | schematics, extracted comparator |
+| SAR control leakage, routed netlist, nA | 1.19 (tt 25 C Liberty) | | 2889 (ff 100 C Liberty) | routed netlist |
+| wake time, us (worst of 30 samples at ss_cold: 4.64) | 4.03 | 4.42 | 3.67 | schematic |
+| VBE change from 1.7 V to 1.9 V, mV | 0.0075 | 0.0037 | 0.0121 | schematic |
+| trim range, I(0)/I(27) to I(63)/I(27) | 0.6583 to 1.4556 | same | same | schematic |
+| supply current at 10 / 100 kS/s, 27 C, uA | 4.633 / 5.195 | | | schematics, extracted comparator |
+| energy of one conversion at 10 / 100 kS/s, 27 C, pJ | 834 / 93.5 | | | schematics, extracted comparator |
+| energy of an N = 16 reading at 10 / 100 kS/s, nJ | 14.3 / 1.60 | | | from the frame energy |
+| VREF charge sourced a frame, largest, pC | 9.69 | 11.56 | 8.06 | schematics, extracted comparator |
+
+The trim range leaves 8.6% on trim_range_low and 5.5% on trim_range_high at
+every corner, and 8.1% and 5.2% over 30 mismatch samples. The reported frame
+after a wake samples 14.8 us after EN rises at 1.6 MHz, which covers the wake
+time at every corner. temperature_error_body, a stretch row that was missed
+before, is met at 0.935 C because the cascoded reference took the supply term
+from 0.16 C to under 0.004 C.
 
 The model (model/) gives VBE from a fit of its diode equation to DC runs of
 reference and pnp_sensor, and the code from the converter's offset, found by
@@ -139,17 +187,19 @@ trim procedure (trim/) runs on the model in model_trim and on the transistors
 in `make trim`. The SAR control goes through the stock OpenROAD flow with
 sky130_fd_sc_hd in the bench sar_flow (flow/run.sh). The design notes,
 sections 8 to 10, give their figures and the failures met while they were
-built.
+built, and sections 11 to 14 those of the cascoded reference, the modes of the
+SAR control, the 100 kS/s conversions and the whole circuit's power-down.
 
 The return ratio of the beta-multiplier loop (reference_loop_gain) is taken by
 benches/ref_loop.sp, which holds pbias at its operating point and steps it by
 2 mV either side. The change of the current that the loop sinks from pbias over
-the change of the diode's own current is the return ratio. It lies between 0.427
-and 0.436 at every corner at 0 C and 70 C, close to 1/(1 + ln 4) = 0.42 of a weak-inversion pair
-of ratio 4, so the operating point is stable. That the zero-current state is
-left after the supply ramp is shown by reference_startup, which settles
-against the conducting-state current, and under mismatch by
-reference_startup_mismatch.
+the change of the diode side's own current, read through its cascodes, is the
+return ratio. It lies between 0.441 and 0.447 at every corner at 0 C and 70 C,
+close to 1/(1 + ln 4) = 0.42 of a weak-inversion pair of ratio 4, so the
+operating point is stable. That the zero-current state is left after the
+supply ramp, and after EN rises, is shown by reference_startup and wake_time,
+which settle against the conducting-state current, and under mismatch by
+reference_startup_mismatch and wake_time_mismatch.
 
 The comparator rows moved as follows when the drawn comparator replaced its
 schematic. The schematic figures are those of the clean-clone run of the
@@ -170,35 +220,44 @@ trade-off of a smaller CX and CY.
 | sensor_conversion_typical | 1.5976 LSB | 1.5781 LSB |
 | supply_current | 4.4883 uA | 4.5113 uA |
 
-Five planted faults, each a patch applied to a copy, turned a passing item
+Six planted faults, each a patch applied to a copy, turned a passing item
 into a failing one in that run: trim_legs_swapped (trim_step),
-startup_leg_open (reference_startup), keep_rule_inverted (logic_bench) and
-pnp_device_small (temperature_error_typical) in signoff/sensor.toml, and
-quad_finger_on_inn (lvs) in signoff/comparator.toml. pnp_device_small types
-the sensing transistor as pnp_05v5_W0p68L0p68, whose VBE lies beyond the
-trim's reach, so the procedure rejects the part and the model reads about
-41 C of error after trim. pytest passed 172 cases with 2 expected failures
-(the trim slope cases of design note 9.2).
+startup_leg_open (reference_startup), keep_rule_inverted (logic_bench),
+pnp_device_small (temperature_error_typical) and startup_switch_inverted
+(wake_time) in signoff/sensor.toml, and quad_finger_on_inn (lvs) in
+signoff/comparator.toml. pnp_device_small types the sensing transistor as
+pnp_05v5_W0p68L0p68, whose VBE lies beyond the trim's reach, so the procedure
+rejects the part and the model reads about 40 C of error after trim.
+startup_switch_inverted puts the series switch of the reference's start-up
+leg on the inverted enable, so the leg is open while EN is high and the
+reference never wakes. pytest passed 197 cases with 1 expected failure (the
+trim slope case of design note 9.2 for a part 9 LSB low).
 
-The wall times of that run, on a machine of 8 cores, are given below with the
-times of single runs.
+The times of that run, on a machine of 8 cores, are given below with the
+times of single runs. Its CPU time was 181 min 17 s of user time and 1 min
+55 s of system time, so a machine of two cores needs about 91 minutes.
 
 | Run | Wall time |
 |---|---|
-| whole `.ci/run`, clean clone | 18 min 8 s |
-| `signoff run signoff/sensor.toml`, spec check | 915 s |
-| `signoff run signoff/sensor.toml`, four planted faults | 153 s |
-| one whole-circuit conversion run alone (adc_testmode, tt, vin_frac=0.25) | 80 s |
-| one model_vbe run (two whole-circuit frames, DC runs, offset searches) | 2 to 3 min |
-| one model_trim run (DC runs at three supplies, offset searches, .noise) | 80 to 112 s |
-| sar_flow (OpenROAD flow and timing at two corners) | about 90 s |
-| one comp_offset sample, three searches, longest of 30 | 41 s |
+| whole `.ci/run`, clean clone | 25 min 35 s |
+| `signoff run signoff/sensor.toml`, spec check | 1314 s |
+| `signoff run signoff/sensor.toml`, five planted faults | 94 s |
+| `make convert` in `.ci/run`, after the sign-off | 108 s |
+| one whole-circuit conversion alone (sensor_convert, tt, 27 C, two frames) | 2 min 23 s at 10 kS/s |
+| one whole-circuit conversion alone at 100 kS/s (tt, 27 C) | 1 min 55 s |
+| one wake_convert run in the sign-off (power-down, wake, two frames) | 2 to 3 min |
+| one model_vbe run (two whole-circuit conversions, DC runs, offset searches) | about 4 min in the sign-off |
+| one model_trim run alone (DC runs at three supplies, offset searches, .noise) | 87 s |
+| sar_flow (OpenROAD flow, timing at two corners, leakage) | about 110 s |
 
 The crossings of process, supply and passives that the specification's ranges
 allow (slow and cold, fast and hot at 1.7 V, each process with the other
 extreme of resistors and capacitors) are run outside CI by `make crossings`,
-and the design notes give their figures. Every row was met at every crossing,
-on the extracted comparator too.
+and the design notes give their figures. On the cascoded reference only the
+short benches of reference and sensor (supply_shift, wake and ref_startup)
+were run at the crossings, and every row was met there. The whole-circuit and
+comparator benches were last run at the crossings on the uncascoded
+reference.
 
 sar_cosim_check, a two-frame check of the cosimulated control against an ideal
 comparator, is a design-time bench. No row uses it, so `signoff run` does not
@@ -219,17 +278,17 @@ The commands are:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c), in about 2 minutes |
+| `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c). It took 108 s of wall time in CI, with the two runs side by side |
 | `make check` | The test command: pytest on tests/, then `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws the comparator into build/layout/comparator.gds |
 | `make layout-png` | Renders doc/comparator_layout.png from that GDS |
-| `make flow` | Takes the SAR control through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
-| `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V, three frames a reading (about 13 minutes); TRIM_CORNERS names more corners |
+| `make flow` | Takes the SAR control through the stock OpenROAD flow into build/flow and prints its slacks, routing violations and leakage |
+| `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V, two kept frames a reading (14 min 11 s on the present circuits); TRIM_CORNERS names more corners |
 | `make trim-model` | Runs the trim procedure on the model at tt and prints the offset, raw code, computed and applied word and the residual |
 | `make trim-mode-change` | Converts two frames with TM falling 1 us after sample falls, to show the first done after a change |
 | `make trim-map` | Remakes the map of the typical part, trim/vbe_map.csv, and the test curve beside it |
 | `make datasheet-plots` | Remakes the PNG curves in doc/ from the run folders of the last `signoff run signoff/sensor.toml` |
-| `make crossings` | Runs each block's shortest bench at the crossings of signoff/crossings/crossings.toml, outside CI (about 20 minutes on 8 cores with CROSSINGS_JOBS=8) |
+| `make crossings` | Runs each block's shortest bench at the crossings of signoff/crossings/crossings.toml, outside CI (about 20 minutes on 8 cores with CROSSINGS_JOBS=8 before the 100 kS/s rows were added; not run whole since) |
 
 `make` alone builds the d_cosim library and the comparator layout into build/
 and checks that the generated netlists equal their scripts' output. `.ci/run` installs what it
@@ -239,9 +298,14 @@ needs, runs `make check` and then `make convert`, and prints signoff/pending. It
 ## 6 Open items
 
 signoff/pending, which CI prints, is empty, because every row of the
-specification is built and met. The two stretch rows temperature_error_body
-and comparator_offset_drift are missed and printed, and gate nothing. Only the
-comparator is drawn. Antenna and density rules, the sf and fs crossings and
-mismatch at the crossings were not run. The datasheet's last section lists
-these items. The design notes are in doc/design_notes.rst and the review
-findings with the runs that cover them in doc/design_review.rst.
+specification is built and met. The stretch row comparator_offset_drift is
+missed and printed, and gates nothing. The model is still the single-conversion
+model: it takes VREF as exact and equal at trim and in use and the DAC as
+ideal, gives no accuracy for the averaged readout, and the trim still reads 16
+conversions a word rather than a SUM of 64 frames (findings R15 and R16 of the
+review are not built yet). Only the comparator is drawn. Antenna and density
+rules, the sf and fs crossings, mismatch at the crossings and the whole-circuit
+benches at the crossings on the present circuits were not run. The datasheet's
+last section lists these items. The design notes are in doc/design_notes.rst
+and the review findings with the runs that cover them in
+doc/design_review.rst.
