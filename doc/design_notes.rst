@@ -1028,6 +1028,11 @@ A further test reads the curve at the unrounded word, where the measured n
 leaves 0.008 LSB and nf leaves 0.12 to 0.14 LSB, so a slope taken from the
 card is still caught.
 
+With 52 base units (section 11) the device curve and the map were made
+again, and with nf the formula's word now leaves 0.33 LSB for the part 9 LSB
+high, which the test catches, and 0.24 LSB for the part 9 LSB low, which
+stays an expected failure (python3 -m pytest on tests/test_trim.py).
+
 9.3 Known answers read through a 16-frame dither
 ------------------------------------------------
 The tests convert a simulated part with an even dither across one LSB, which
