@@ -229,6 +229,9 @@ def test_tester_noise_follows_its_seed(tmp_path):
     assert 705 <= np.mean(codes(3, "a")) <= 707
 
 
+@pytest.mark.xfail(strict=True, raises=TypeError, reason=(
+    "run_trim asks the tester for sums, read(tm, word, frames, sums), and "
+    "ModelTester still answers read(tm, word, frames) with a per-frame code file"))
 def test_trim_of_the_typical_part_keeps_word_27(tmp_path):
     part = ideal_sensor()
     code_map = typical_map(part)

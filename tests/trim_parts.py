@@ -7,7 +7,7 @@ import pathlib
 
 import numpy
 
-from trim.codefile import write_codes
+from trim.codefile import write_sums
 from trim.codemap import thermal_voltage
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -42,37 +42,43 @@ def linear_values(code_map, crossing_word, lsb_per_word):
     return code_map.c30 + lsb_per_word * (numpy.arange(64) - crossing_word)
 
 
+def dithered_sum(value, frames):
+    """Sum of frames codes of value dithered evenly across one LSB."""
+    return sum(math.floor(value + (index + 0.5) / frames - 0.5) for index in range(frames))
+
+
 class PartTester:
     """Converts a part's offset-free values with a fixed converter offset.
 
-    The kept frames of a reading are dithered evenly across one LSB, so their
-    mean plus half an LSB is the value to within half an LSB over their count.
-    first_code, when given, replaces the first conversion after every change.
+    The frames of every sum are dithered evenly across one LSB, so sum/N plus
+    half an LSB is the value to within 1/(2N). sensor_sums, when given,
+    replaces the sums of a sensor-mode reading, and first_sum then replaces
+    the first sum after every change.
     """
 
-    def __init__(self, folder, values, offset_lsb=0.0, first_code=None, sensor_codes=None):
+    def __init__(self, folder, values, offset_lsb=0.0, first_sum=None, sensor_sums=None):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.values = values
         self.offset_lsb = offset_lsb
-        self.first_code = first_code
-        self.sensor_codes = sensor_codes
+        self.first_sum = first_sum
+        self.sensor_sums = sensor_sums
         self.requests = []
 
-    def read(self, tm, word, frames):
-        self.requests.append((tm, word, frames))
+    def read(self, tm, word, frames, sums):
+        self.requests.append((tm, word, frames, sums))
         value = (MID_CODE if tm else self.values[word]) + self.offset_lsb
-        kept = frames - 1
-        codes = [math.floor(value + (index + 0.5) / kept - 0.5) for index in range(kept)]
-        if not tm and self.sensor_codes is not None:
-            codes = list(self.sensor_codes(word, codes))
-        first = codes[0] if self.first_code is None else self.first_code(tm, word)
-        path = self.folder / f"reading{len(self.requests):02d}.codes"
-        write_codes(path, tm, word, [first] + codes)
+        totals = [dithered_sum(value, frames)] * sums
+        if not tm and self.sensor_sums is not None:
+            totals = list(self.sensor_sums(word, frames, totals))
+        if self.first_sum is not None:
+            totals[0] = self.first_sum(tm, word, frames)
+        path = self.folder / f"reading{len(self.requests):02d}.sums"
+        write_sums(path, tm, word, frames, totals)
         return path
 
     def sensor_words(self):
-        return [word for tm, word, frames in self.requests if tm == 0]
+        return [word for tm, word, frames, sums in self.requests if tm == 0]
 
 
 class FileTester:
@@ -83,7 +89,7 @@ class FileTester:
         self.tm = tm
         self.path = path
 
-    def read(self, tm, word, frames):
+    def read(self, tm, word, frames, sums):
         if tm == self.tm:
             return self.path
-        return self.inner.read(tm, word, frames)
+        return self.inner.read(tm, word, frames, sums)

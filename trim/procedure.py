@@ -4,10 +4,11 @@
 
 import dataclasses
 import math
+import numbers
 import pathlib
 from typing import Protocol
 
-from .codefile import read_codes
+from .codefile import SUM_FRAMES, read_sums
 from .codemap import CodeMap, thermal_voltage
 
 DEFAULT_WORD = 27
@@ -15,11 +16,15 @@ WORD_MAX = 63
 MID_CODE = 512
 FLAG_LOW, FLAG_HIGH = -0.5, 63.5
 
+# frames in each SUM, and the SUMs of a reading of which the first is dropped
+FRAMES = 64
+SUMS = 2
+
 # A test-mode offset beyond 64 LSB, five sigma of the specification's 12 mV
 # comparator offset, means that the force pad was not converted.
 OFFSET_LIMIT_LSB = 64
 
-# A sensor code more than 40 LSB (about 22 C) from the map at the soak is no
+# A sensor mean more than 40 LSB (about 22 C) from the map at the soak is no
 # VBE that a trim can use. The force pad at mid-scale lies about 200 LSB away.
 PLAUSIBLE_LSB = 40
 
@@ -29,7 +34,7 @@ class TrimError(ValueError):
 
 
 class Tester(Protocol):
-    def read(self, tm: int, word: int, frames: int) -> pathlib.Path:
+    def read(self, tm: int, word: int, frames: int, sums: int) -> pathlib.Path:
         ...
 
 
@@ -68,23 +73,23 @@ def clamp(word):
     return min(max(word, 0), WORD_MAX)
 
 
-def run_trim(tester: Tester, code_map: CodeMap, frames: int = 16) -> TrimResult:
+def run_trim(tester: Tester, code_map: CodeMap, frames: int = FRAMES) -> TrimResult:
     """Trim one part at the soak temperature.
 
-    Each reading asks the tester for frames + 1 conversions and drops the
-    first, which follows the change of mode or word. words lists the trim word
-    of every sensor-mode reading in order, starting with 27, and a word is
-    never read twice.
+    Each reading asks the tester for two consecutive SUMs, each of frames
+    frames, and drops the first, whose group holds the frame converted before
+    the change of mode or word. Its mean code is the second SUM over frames.
+    words lists the trim word of every sensor-mode reading in order, starting
+    with 27, and a word is never read twice.
     """
-    if frames < 1:
-        raise ValueError(f"frames must be 1 or more, not {frames}")
+    if not isinstance(frames, numbers.Integral) or frames not in SUM_FRAMES:
+        raise ValueError(f"frames must be 1, 4, 16 or 64, not {frames!r}")
 
     # converter offset at mid-scale
-    codes = _read(tester, 1, DEFAULT_WORD, frames)
-    for code in codes:
-        if abs(code + 0.5 - MID_CODE) > OFFSET_LIMIT_LSB:
-            raise TrimError(f"test-mode code {code} is not the force pad at mid-scale")
-    offset = _mean(codes) + 0.5 - MID_CODE
+    mean = _read(tester, 1, DEFAULT_WORD, frames)
+    if abs(mean + 0.5 - MID_CODE) > OFFSET_LIMIT_LSB:
+        raise TrimError(f"test-mode mean {mean:g} is not the force pad at mid-scale")
+    offset = mean + 0.5 - MID_CODE
 
     # sensor at the default word
     means = {}
@@ -92,12 +97,11 @@ def run_trim(tester: Tester, code_map: CodeMap, frames: int = 16) -> TrimResult:
 
     def residual(word):
         if word not in means:
-            kept = _read(tester, 0, word, frames)
-            for code in kept:
-                if abs(code + 0.5 - offset - code_map.c30) > PLAUSIBLE_LSB:
-                    raise TrimError(f"sensor code {code} at word {word} is no plausible VBE "
-                                    f"(map {code_map.c30:.1f} LSB at {code_map.soak_c:g} C)")
-            means[word] = _mean(kept)
+            mean = _read(tester, 0, word, frames)
+            if abs(mean + 0.5 - offset - code_map.c30) > PLAUSIBLE_LSB:
+                raise TrimError(f"sensor mean {mean:g} at word {word} is no plausible VBE "
+                                f"(map {code_map.c30:.1f} LSB at {code_map.soak_c:g} C)")
+            means[word] = mean
             words.append(word)
         return means[word] + 0.5 - offset - code_map.c30
 
@@ -130,19 +134,17 @@ def run_trim(tester: Tester, code_map: CodeMap, frames: int = 16) -> TrimResult:
 
 
 def _read(tester, tm, word, frames):
-    """Codes of one reading after its first done."""
-    path = tester.read(tm, word, frames + 1)
-    reading = read_codes(path)
+    """Mean code of one reading, its second SUM over frames."""
+    path = tester.read(tm, word, frames, SUMS)
+    reading = read_sums(path)
     if reading.tm != tm or reading.word != word:
         raise TrimError(f"{path}: asked for tm {tm} word {word}, "
                         f"read tm {reading.tm} word {reading.word}")
-    if len(reading.codes) != frames + 1:
-        raise TrimError(f"{path}: {len(reading.codes)} codes where {frames + 1} were asked for")
-    return reading.codes[1:]
-
-
-def _mean(codes):
-    return sum(codes) / len(codes)
+    if reading.frames != frames:
+        raise TrimError(f"{path}: sums of {reading.frames} frames where {frames} were asked for")
+    if len(reading.sums) != SUMS:
+        raise TrimError(f"{path}: {len(reading.sums)} sums where {SUMS} were asked for")
+    return reading.sums[1] / frames
 
 
 def worst_corner(residuals):

@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 
 import spice_run
-from trim.codefile import write_codes
+from trim.codefile import write_codes, write_sums
 
 # frame timing of convert.inc and clocks.inc
 START_US = 20
@@ -19,6 +19,9 @@ FRAME_US = 100
 # enable synchroniser takes the first two falls of clk, so done of the n-th
 # frame falls at 15.7 + 100 n us, and the transient ends 4.3 us later.
 DROPPED_FRAMES = 1
+
+# reported frames of a trim reading, the first after the change and two settled
+READING_FRAMES = 3
 
 BITS = 10
 PROBES = ["v(vdd)", "v(done)"] + [f"v(code{bit})" for bit in range(BITS)]
@@ -76,22 +79,40 @@ def done_codes(rows):
 
 
 class CircuitTester:
-    """Tester of the whole circuit, a new transient for every reading."""
+    """Tester of the whole circuit, a new transient for every reading.
+
+    Each frame on the transistors costs about 80 s, so a SUM of 64 simulated
+    frames is out of reach. The transistors are noiseless, so from its second
+    reported frame a settled reading repeats its code. Each reading converts
+    three reported frames, and a second and third code that differ are an
+    error. The sum file holds what the SAR control's accumulator would give:
+    the first sum is the first code plus (N - 1) times the second, and every
+    later sum is N times the second code. The three codes are kept beside it
+    in a code file.
+    """
 
     def __init__(self, corner, folder):
         self.corner = corner
         self.folder = pathlib.Path(folder)
         self.count = 0
 
-    def read(self, tm, word, frames):
+    def read(self, tm, word, frames, sums):
         self.count += 1
         name = f"reading{self.count:02d}_tm{tm}_word{word:02d}"
         run_folder = self.corner.folder / name
-        spice_run.run(deck(self.corner, tm, word, frames), "reading", run_folder)
+        spice_run.run(deck(self.corner, tm, word, READING_FRAMES), "reading", run_folder)
         codes = done_codes(waves(run_folder))
-        if len(codes) != frames:
-            raise spice_run.SpiceError(f"{run_folder}: {len(codes)} frames done, {frames} expected")
-        path = self.folder / f"{name}.codes"
-        write_codes(path, tm, word, codes)
+        if len(codes) != READING_FRAMES:
+            raise spice_run.SpiceError(f"{run_folder}: {len(codes)} frames done, "
+                                       f"{READING_FRAMES} expected")
+        write_codes(self.folder / f"{name}.codes", tm, word, codes)
         print(f"{name}: codes {' '.join(map(str, codes))}", flush=True)
+        first, settled, check = codes
+        if check != settled:
+            raise spice_run.SpiceError(f"{run_folder}: codes {settled} and {check} of a "
+                                       f"noiseless reading differ, so it has not settled")
+
+        totals = [first + (frames - 1) * settled] + [frames * settled] * (sums - 1)
+        path = self.folder / f"{name}.sums"
+        write_sums(path, tm, word, frames, totals)
         return path

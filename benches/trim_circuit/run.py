@@ -5,20 +5,16 @@
 """Run the trim procedure on the transistors, one transient a reading.
 
 Run as the signoff command bench trim_circuit at temp=30 and vdd=1.8
-(`make trim`). Code files and the result go to build/trim/CORNER/, decks and
-logs to $SIGNOFF_DIR.
+(`make trim`). Every reading is a SUM of the product's 64 frames, made up
+from three simulated frames as CircuitTester describes. Sum files, code files
+and the result go to build/trim/CORNER/, decks and logs to $SIGNOFF_DIR.
 """
 
 import sys
 
 from circuit import ROOT, CircuitTester, spice_run
 from trim.codemap import load_map
-from trim.procedure import run_trim
-
-# Frames averaged in each reading, after the dropped first one. The
-# transistors are noiseless, so two equal codes show a settled reading, and
-# each frame costs about 80 s.
-FRAMES = 2
+from trim.procedure import FRAMES, run_trim
 
 RESULTS = ROOT / "build" / "trim"
 TESTER_VDD = 1.8
@@ -34,7 +30,8 @@ def main():
 
     folder = RESULTS / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("reading*.codes"), folder / "result.txt"]:
+    for stale in [*folder.glob("reading*.codes"), *folder.glob("reading*.sums"),
+                  folder / "result.txt"]:
         stale.unlink(missing_ok=True)
 
     result = run_trim(CircuitTester(corner, folder), code_map, frames=FRAMES)
