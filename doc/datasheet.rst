@@ -885,24 +885,29 @@ largest step 1.746%.
 
 The trim runs at one soak temperature of 30 C at the tester's supply of
 1.8 V, on the pins TM, VFORCE and TRIM5..TRIM0. The procedure is the Python
-package trim/, which reads the tester's code files.
+package trim/, which reads the tester's sum files. AVG selects 64 frames, and
+each reading is two consecutive SUMs after a change of mode or word. The
+first is dropped because its group holds the frame converted before the
+change, and the mean code of the reading is the second SUM over 64.
 
-1. TM is set high, VFORCE is forced to VREF/2 and 16 conversions are read
-   after the first is dropped. The offset is mean(code) + 0.5 - 512 LSB. The
-   host stores it.
-2. TM is set low at word 27 and 16 conversions are read after the first is
-   dropped. A reading more than 40 LSB from the map at 30 C is no VBE that a
-   trim can use, and the part is rejected.
+1. TM is set high, VFORCE is forced to VREF/2 and one reading is taken. The
+   offset is mean + 0.5 - 512 LSB. The host stores it.
+2. TM is set low at word 27 and one reading is taken.
 3. With c the offset-corrected mean, the first word is round(79 r - 52),
    r = exp(-(c - c30) VLSB / (n kT/q)), because word w turns on 52 + w mirror
    units. The word is clamped to 0..63, and the part is flagged out of range
    when 79 r - 52 lies outside -0.5..63.5.
-4. The word is stepped by one while the mean of 16 readings is watched, each
-   reading after a change dropping its first conversion. Of the two words
+4. The word is stepped by one and read at each step. Of the two words
    whose means straddle c30 the nearer is kept. Stepping stops at 0 or 63,
    and flags the part only if its mean is still more than half a step from
    c30.
 5. The residual is the offset-corrected mean at the applied word less c30.
+
+Every reading is checked on its mean. A test-mode mean more than 64 LSB from
+mid-scale is not the force pad, and a sensor mean more than 40 LSB from the
+map at 30 C is no VBE that a trim can use. Either rejects the part. A single
+frame at the force pad moves a mean of 64 frames by about 3 LSB, so such a
+frame is not caught.
 
 In use the host computes T = map(code + 0.5 - offset). The map is the table
 trim/vbe_map.csv of the typical part (tt, 1.8 V, word 27, schematic), made by
@@ -943,9 +948,15 @@ below.
      - 0.61803
 
 `make trim` runs the procedure on the whole circuit at tt and 30 C, with the
-schematics of five blocks and the extracted comparator, two kept frames a
-reading. `make trim-model` runs it on the model at tt. Their figures are given
-below.
+schematics of five blocks and the extracted comparator. Each frame on the
+transistors took about 35 s to simulate in the run below, so a SUM of 64
+simulated frames is out of reach. The transistors are noiseless, so from
+its second reported frame a settled reading repeats its code. Each reading
+therefore converts three reported frames, fails if the second and third
+codes differ, and gives the procedure the sums that the SAR control's
+accumulator would hold: the first code plus 63 times the second, then 64
+times the second. `make trim-model` runs the procedure on the model at tt.
+Their figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -973,25 +984,28 @@ below.
      - 0.012 (-0.007 C)
      - 0.137
    * - frames a reading, first dropped
-     - 3
+     - 3 simulated, as 2 SUMs of 64
      - 17
    * - wall time
-     - 9 min 12 s
+     - 9 min 22 s
      - about 50 s (alone)
 
 `make trim` ran `signoff sim signoff/sensor.toml trim_circuit --corner tt
---samples 0 --at temp=30 --at vdd=1.8 -j 3` once on a clean clone at
-cbc3680, the commit of the sign-off run. The SAR control does not report the
-first frame after reset, so each of its transients converts one frame more
-than the reading keeps. The transistors are noiseless, so each of its means
-is a whole code and its residual is known only to within one LSB. It was not
-run at the ss and ff corners on these circuits. The model column is
-model_trim at tt without mismatch in the sign-off run of section 4 (the row
-temperature_error_typical), which `make trim-model` reruns. `make
-trim-mode-change` converts two reported frames with TM falling 1 us after
-sample falls. Its first done held 513, the force pad, and its second 710, the
-sensor, which is why every reading drops its first conversion (design note
-12, before the cascoded reference was merged).
+--samples 0 --at temp=30 --at vdd=1.8 -j 3` once at 260a607 after `make
+all`, in a working copy rather than a clean clone. Each reading's transient
+of four frames took 131 to 146 s. The SAR control does not report the first
+frame after reset, so each transient converts one frame more than it
+reports. The transistors are noiseless, so each of its means is a whole code
+and its residual is known only to within one LSB. It was not run at the ss
+and ff corners on these circuits. The model column is model_trim at tt
+without mismatch in the sign-off run of section 4 (the row
+temperature_error_typical). It was made with the earlier reading of 16
+conversions after a dropped first, and `make trim-model` cannot rerun it
+until the model's tester gives sums (section 12). `make trim-mode-change`
+converts two reported frames with TM falling 1 us after sample falls. Its
+first done held 513, the force pad, and its second 710, the sensor, which is
+why every reading drops its first SUM (design note 12, before the cascoded
+reference was merged).
 
 9 VREF load
 ===========
@@ -1126,8 +1140,11 @@ The items below are known and not covered by this datasheet's figures.
   exact and equal at trim and in use, the DAC as ideal, the converter offset
   as a line through three searches and the noise from one temperature, and
   it does not yet model the averaged readout, so no accuracy figure is given
-  for N above 1. The trim procedure still reads 16 conversions a word, not a
-  SUM of 64 frames.
+  for N above 1.
+- The trim procedure reads each word as a SUM of 64 frames, but the model's
+  tester still gives single conversions, so model_trim and `make trim-model`
+  stop until it gives sums. The model figures of sections 4 and 8 come from
+  the earlier reading of 16 conversions a word.
 - The stretch row comparator_offset_drift is missed, as section 4 says.
 - Antenna and density rules of the comparator layout were not run.
 - The whole-circuit and comparator benches were not run again at the

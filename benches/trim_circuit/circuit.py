@@ -81,14 +81,14 @@ def done_codes(rows):
 class CircuitTester:
     """Tester of the whole circuit, a new transient for every reading.
 
-    Each frame on the transistors costs about 80 s, so a SUM of 64 simulated
-    frames is out of reach. The transistors are noiseless, so from its second
-    reported frame a settled reading repeats its code. Each reading converts
-    three reported frames, and a second and third code that differ are an
-    error. The sum file holds what the SAR control's accumulator would give:
-    the first sum is the first code plus (N - 1) times the second, and every
-    later sum is N times the second code. The three codes are kept beside it
-    in a code file.
+    Each frame on the transistors took about 35 s to simulate in make trim at
+    tt, so a SUM of 64 simulated frames is out of reach. The transistors are
+    noiseless, so from its second reported frame a settled reading repeats
+    its code. Each reading converts three reported frames, and a second and
+    third code that differ are an error. The sum file holds what the SAR
+    control's accumulator would give: the first sum is the first code plus
+    (N - 1) times the second, and every later sum is N times the second code.
+    The three codes are kept beside it in a code file.
     """
 
     def __init__(self, corner, folder):

@@ -312,7 +312,7 @@ The commands are:
 | `make layout-png` | Renders doc/comparator_layout.png from that GDS |
 | `make flow` | Takes the SAR control through the stock OpenROAD flow into build/flow and prints its slacks, routing violations, leakage and power with EN low and converting |
 | `make routed-netlist` | Runs the flow and copies its routed netlist into flow/sar_control_routed.v, which is committed for the power-down bench and which sar_flow compares with its own build |
-| `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V, two kept frames a reading (9 min 12 s on the present circuits); TRIM_CORNERS names more corners |
+| `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V (9 min 22 s at 260a607 on the present circuits); TRIM_CORNERS names more corners. The procedure reads each word as a SUM of 64 frames. Each frame on the transistors took about 35 s to simulate in that run, so a SUM of 64 simulated frames is out of reach. The transistors are noiseless, so from its second reported frame a settled reading repeats its code. Each reading therefore converts three reported frames, fails if the second and third codes differ, and writes the sums that the SAR control's accumulator would give, the first code plus 63 times the second and then 64 times the second |
 | `make trim-model` | Runs the trim procedure on the model at tt and prints the offset, raw code, computed and applied word and the residual |
 | `make trim-mode-change` | Converts two frames with TM falling 1 us after sample falls, to show the first done after a change |
 | `make trim-map` | Remakes the map of the typical part, trim/vbe_map.csv, and the test curve beside it |
@@ -333,11 +333,13 @@ after the attempts of design notes 14.4 to 14.9. Every row of the
 specification is built and met. The stretch row comparator_offset_drift is
 missed and printed, and gates nothing. The model is still the
 single-conversion model: it takes VREF as exact and equal at trim and in use
-and the DAC as ideal, gives no accuracy for the averaged readout, and the
-trim still reads 16 conversions a word rather than a SUM of 64 frames
-(findings R15 and R16 of the review are not built yet). Only the comparator
-is drawn. Antenna and density rules, the sf and fs crossings, mismatch at the
-crossings and the whole-circuit benches at the crossings on the present
-circuits were not run. The datasheet's last section lists these items. The
+and the DAC as ideal and gives no accuracy for the averaged readout
+(findings R15 and R16 of the review are not built yet). The trim procedure
+reads each word as a SUM of 64 frames, but the model's tester still gives
+single conversions, so model_trim and `make trim-model` stop until it gives
+sums. Their figures above come from the earlier reading of 16 conversions a
+word. Only the comparator is drawn. Antenna and density rules, the sf and fs
+crossings, mismatch at the crossings and the whole-circuit benches at the
+crossings on the present circuits were not run. The datasheet's last section lists these items. The
 design notes are in doc/design_notes.rst and the review findings with the
 runs that cover them in doc/design_review.rst.
