@@ -313,10 +313,8 @@ sets how much kickback reaches inp. Each search therefore runs at the code that
 the sensor gives at its temperature, and the line through the three searches
 misses the one at 30 C by 0.14 mV (0.14 LSB) at tt (`signoff sim
 signoff/sensor.toml model_vbe --corner tt -j 3`). The model's test-mode offset
-takes Vos at 30 C, although the circuit converts VREF/2 at code 512. An offset
-reading that is off by 0.7 LSB is subtracted at trim and at readout alike, and
-only its PTAT part of 0.7 x (343.15/303.15 - 1) = 0.09 LSB (0.05 C) stays at
-70 C. It is not in the model's figures.
+took Vos at 30 C, although the circuit converts VREF/2 at code 512. Note 8.7
+gives the repair and a correction of the cause.
 
 8.3 The model's block runs were slow
 ------------------------------------
@@ -362,6 +360,57 @@ each bit through the 1 kOhm output drive of sar_logic.inc, as in the converter.
 In `signoff sim signoff/sensor.toml model_trim --corner tt --samples 0 -j 1`
 the offset at 30 C moved from -1.432 to -1.463 mV and at 70 C from -1.571 to
 -1.602 mV, k stayed at 0.98557, and temp_error_c moved from 0.969 to 0.973 C.
+
+8.7 The model was optimistic in six places
+------------------------------------------
+A reading of the model found that it took VREF as exact and equal at trim and
+in use, the DAC as ideal, the offset as a least-squares line through its three
+searches at the corner's own supply, the noise from one temperature and not
+referred through k, and the trim's reading as one seeded noise draw, and that
+it offered no figure for the averaged readout. Each is repaired in model/, and
+datasheet section 4 gives the figures.
+
+- The converter takes VREF at use as VREF at trim times (1 + e) and
+  (1 + tc (T - 30 C)), and model_trim prints the change of a reading for
+  e = 0.1% and tc = 10 ppm/K. Every other figure holds at e = tc = 0.
+- dac_weights drives VREF with a small signal at 10 kHz and sets one bit at a
+  time, with an inductor of 1e12 H holding the floating top plate's operating
+  point at VREF. Each bit's share of the top plate's response, less the
+  response with every bit at 0, is k w_i. A transient that stepped each bit
+  alone took 18.6 s at reltol = 1e-6 and 5.9 s at 1e-4 with the MSB 0.015 LSB
+  off, and the small-signal runs take 0.8 s and give the weights of the
+  schematic to 4e-4 LSB (scratch runs at tt). The converter decides against
+  the sums of the weights, and each search's vshift has the DAC's own error at
+  its code taken off before it is used as an offset.
+- The offset passes through every search. At the tester's 1.8 V the sensor's
+  codes at 0, 30 and 70 C and the test-mode code 512 at 30 C are searched; at
+  1.7 and 1.9 V the sensor's code at 30 C, and the 1.8 V curve is moved to meet
+  it. In scratch searches at tt (code 710, 0.006 mV steps) the supply range
+  moved the offset by 0.006 to 0.018 mV and that move changed by at most
+  0.006 mV from 0 to 70 C.
+- The noise deck runs at 0 and 70 C (0.256 and 0.296 mV at tt), is
+  interpolated and divided by k. A reading of N frames is the mean code under
+  that noise, its dither ripple included, and its spread is the code's whole
+  variance over N, so the quantizer's share under dither counts. The trim reads
+  SUMs of 64 frames, which the model's tester writes as the nearest whole
+  number to 64 expected codes, and the two means' spread enters as a 3-sigma
+  bound.
+
+8.8 The test-mode offset differs from the sensor's
+--------------------------------------------------
+With the test-mode code searched in its own right, the trim's offset reading
+at tt was -1.325 mV at code 512 against -1.648 mV at code 708 (`signoff sim
+signoff/sensor.toml model_trim --corner tt --samples 0 -j 1`), 0.33 LSB, and
+the applied word moved from 27 to 26. Note 8.2 put the cause in the VREF pin's
+100 Ohm, but with the pin at 1 mOhm the searches at 0 C still gave -1.392 mV
+at code 512 against -1.726 mV at 710 (scratch runs, tt). The kickback on the
+floating top plate returns through the set bits' pfets to VREF and the clear
+bits' nfets to ground, and the two paths differ, so the share of the array on
+each moves the offset. Searches at codes 700, 710 and 720 gave -1.708, -1.614
+and -1.667 mV (scratch runs, tt, 0 C), so the offset also moves by up to
+0.1 mV between nearby codes, which three searches do not follow. The trim
+subtracts its reading at both ends, so only the PTAT part of the 0.33 LSB
+stays, 0.04 C at 70 C, and the model now carries it.
 
 9 Trim procedure
 ================

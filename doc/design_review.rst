@@ -209,9 +209,8 @@ covers each.
 The power-down and accumulation modes, the supply rejection of the sensor
 current, the model's repairs and the drawn core were reviewed before they were
 built, by reading the landed netlists, RTL and datasheet and by hand
-calculation. The findings below concern the modes and the reference, which
-are built now. R15 and R16 concern the model and are not built yet, so they
-are not listed here.
+calculation. R15 and R16 concern the model, and were built with its repairs
+(design note 8.7).
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +236,33 @@ are not listed here.
        figure printed), and the planted fault startup_switch_inverted, which
        puts the start-up leg's series switch on the inverted enable and is
        caught by wake_time
+   * - R15
+     - The averaged readout's budget left out the trim's own reading (a mean
+       with its own ripple and noise), took the quantizer ripple at 0.05 LSB
+       where ss_cold's noise gives 0.09 LSB, scaled the offset drift over
+       30 to 45 C from the whole range, and gave the VREF ratio no line.
+     - serious
+     - The trim reads every word as the second of two SUMs of 64 frames. The
+       model's readings of N frames are the mean code under the noise at each
+       temperature, with its ripple, and the trim's two means and the
+       reading's spread enter as 3-sigma bounds. Each contribution of the
+       averaged budget is printed beside its total, and the change of a
+       reading for a VREF ratio of 0.1% and for 10 ppm/K is printed.
+     - model_trim's err16 and err16_body figures and the rows
+       temperature_error_avg16, temperature_error_avg16_body (and its 0.3 C
+       stretch row) and reading_noise_avg16 on the corners and samples of
+       temperature_error; tests/test_model.py (dither, spread, trim bound,
+       VREF) and tests/test_trim.py (sums)
+   * - R16
+     - The model's DAC was ideal, so neither the DAC's systematic weights nor
+       its mismatch reached any model row.
+     - moderate
+     - dac_weights measures every bit's share of the top plate in each run,
+       in each mismatch sample, and the converter decides against the sums of
+       the weights in the trim, in every readout and in model_vbe. The
+       offset searches have the DAC's error at their code taken off.
+     - model_trim (err_dac_c, err16_dac_c and the printed weights) and
+       model_vbe; the DAC's own DNL row comes with its layout
    * - R17
      - pbias follows vdd, so the drains of the 1:4 pair took the whole
        supply step whether the mirror was cascoded or not, and the row looked

@@ -7,7 +7,7 @@ import sys
 
 from . import blocks
 from .bench import figure, main, timed
-from .converter import Converter
+from .converter import Converter, Offset
 
 COMPARED_TEMPS = (0.0, 70.0)
 
@@ -26,14 +26,22 @@ def body(setting):
         fit = run.fit()
     model = fit.sensor
 
-    # each offset search at the sensor's code at that temperature
+    with timed("DAC weights"):
+        dac = blocks.dac_weights(setting)
+
+    # each offset search at the sensor's code at that temperature, at the
+    # corner's own supply
     vlsb = setting.vref / 1024
-    codes = {temp: math.floor(float(model.vbe(temp)) / vlsb) for temp in blocks.OFFSET_TEMPS}
-    with timed("offset search and attenuation"):
-        search = blocks.SEARCH_CORNER if setting.seed is None else blocks.SEARCH_MISMATCH
-        offsets = blocks.offset_run(setting, codes, search)
-    converter = Converter(vref=setting.vref, attenuation=offsets.attenuation,
-                          offset=offsets.line())
+    codes = {(setting.vdd, temp): math.floor(float(model.vbe(temp)) / vlsb)
+             for temp in blocks.OFFSET_TEMPS}
+    search = blocks.SEARCH_CORNER if setting.seed is None else blocks.SEARCH_MISMATCH
+    plan = blocks.search_plan(setting.vdd, [setting.vdd], codes, search)
+    with timed(f"{len(plan)} offset searches"):
+        points = blocks.offset_points(setting, plan, dac)
+    offset = Offset(temps_c=tuple(point.temp_c for point in points),
+                    values=tuple(point.offset for point in points))
+    converter = Converter(vref=setting.vref, attenuation=dac.attenuation, offset=offset,
+                          weights=dac.weights)
 
     with timed("whole-circuit conversions"):
         transistor = [blocks.conversion(setting, temp) for temp in COMPARED_TEMPS]
@@ -46,10 +54,10 @@ def body(setting):
     figure("fit_rms_uv", fit.residual_rms * 1e6)
     figure("fit_max_uv", fit.residual_max * 1e6)
     figure("table_sum_ppm", run.superposition * 1e6)
-    figure("attenuation", offsets.attenuation)
-    for temp, code, value in zip(offsets.temps_c, offsets.codes, offsets.offsets):
-        figure(f"vos_{temp:g}c_mv", value * 1000)
-        figure(f"vos_code_{temp:g}c", code)
+    figure("attenuation", dac.attenuation)
+    for point in points:
+        figure(f"vos_{point.temp_c:g}c_mv", point.offset * 1000)
+        figure(f"vos_code_{point.temp_c:g}c", point.code)
 
     # noiseless codes
     model_codes = []

@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from . import sensor, spice
-from .converter import Offset
+from .converter import Noise
 
 SENSOR_TEMPS = (0, 70, 10)
 SENSOR_WORDS = (0, sensor.DEFAULT_WORD, sensor.WORDS - 1)
@@ -24,25 +24,37 @@ TABLE_WORDS = tuple(sorted(set(LEG_WORDS + SENSOR_WORDS)))
 SUPERPOSITION_LIMIT = 1e-4
 
 
+NOISE_TEMPS = (0, 70)
+
+
 @dataclasses.dataclass(frozen=True)
 class Search:
-    """Offset search windows: the first temperature, then the others about its result."""
+    """Offset search windows, mV either side of the centre, and their steps.
+
+    The first search (tester's supply, soak) is centred on zero, and every
+    other search about its result.
+    """
 
     window_mv: float
     steps_wide: int
     near_mv: float
     steps_near: int
+    supply_mv: float
+    steps_supply: int
 
 
 # The mismatch sigma of the offset is about 4.3 mV, so a search under
 # mismatch spans 24 mV either side. Without mismatch the offset stays within
-# 2 mV at every corner, and the narrower search keeps model_vbe within its
-# time at ff_hot.
-SEARCH_MISMATCH = Search(window_mv=24, steps_wide=12, near_mv=2, steps_near=9)
-SEARCH_CORNER = Search(window_mv=4, steps_wide=8, near_mv=1, steps_near=6)
+# 2 mV at every corner. Temperature and code move it by less than 0.6 mV. The
+# supply range moves it by 0.03 mV without mismatch and by about 5% of the
+# offset with it. Every search ends within 0.031 mV.
+SEARCH_MISMATCH = Search(window_mv=24, steps_wide=11, near_mv=2, steps_near=7,
+                         supply_mv=1, steps_supply=6)
+SEARCH_CORNER = Search(window_mv=4, steps_wide=8, near_mv=1, steps_near=6,
+                       supply_mv=0.5, steps_supply=5)
 
 POINT = re.compile(r"^(vbe|ipnp)\[([-\d.e+]+),([-\d.e+]+),(\d+)\]$")
-OFFSET_POINT = re.compile(r"^input_offset_mv\[([-\d.e+]+),(\d+)\]$")
+OFFSET_POINT = re.compile(r"^input_offset_mv\[([-\d.e+]+),([-\d.e+]+),(\d+)\]$")
 
 
 def supply_key(volts):
@@ -143,73 +155,156 @@ def sensor_dc(setting, supplies):
 # ==============================================================================
 
 @dataclasses.dataclass(frozen=True)
-class OffsetRun:
-    temps_c: tuple
-    codes: tuple
-    input_offsets: tuple     # V, Vos/k at each temperature
-    attenuation: float
-
-    @property
-    def offsets(self):
-        """Vos, inp - inn at which out goes high."""
-        return tuple(self.attenuation * value for value in self.input_offsets)
-
-    def line(self):
-        return Offset.fit(self.temps_c, self.offsets)
+class OffsetSearch:
+    supply: float            # V
+    temp_c: float
+    code: int                # DAC code held through the decision
+    centre: int              # index of the search whose result centres this one, or -1
+    window_mv: float
+    steps: int
 
 
-def input_offset(setting, codes_by_temp, search):
-    """Vos/k by binary search, each temperature at its own DAC code."""
-    temps = list(codes_by_temp)
-    codes = [int(codes_by_temp[temp]) for temp in temps]
-    for code in codes:
-        if not 1 <= code <= 1022:
-            raise spice.SimulationError(f"converter_offset: code {code} off the DAC's range")
+def search_plan(tester_supply, supplies, codes, search, testmode_code=None):
+    """Searches at every supply and temperature of codes[(supply, temp)].
+
+    The tester's supply comes first, at the soak temperature and then the
+    others; the test-mode code, when given, is searched at the soak and the
+    tester's supply. The other supplies are searched at the soak alone,
+    because the supply's move of the offset changes little with temperature
+    (by at most 0.006 mV at tt without mismatch).
+    """
+    temps = sorted({temp for _, temp in codes}, key=lambda temp: (temp != OFFSET_TEMPS[0], temp))
+    plan = [OffsetSearch(tester_supply, temps[0], codes[(tester_supply, temps[0])], -1,
+                         search.window_mv, search.steps_wide)]
+    for temp in temps[1:]:
+        plan.append(OffsetSearch(tester_supply, temp, codes[(tester_supply, temp)], 0,
+                                 search.near_mv, search.steps_near))
+    if testmode_code is not None:
+        plan.append(OffsetSearch(tester_supply, temps[0], testmode_code, 0,
+                                 search.near_mv, search.steps_near))
+    for supply in supplies:
+        if supply != tester_supply:
+            plan.append(OffsetSearch(supply, temps[0], codes[(supply, temps[0])], 0,
+                                     search.supply_mv, search.steps_supply))
+    return plan
+
+
+def search_offsets(setting, plan):
+    """vshift at which cmp turns high, V, for each search of the plan in order.
+
+    vshift is the input less code x VLSB, so it holds Vos/k and the DAC's own
+    error at the code.
+    """
+    for item in plan:
+        if not 1 <= item.code <= 1022:
+            raise spice.SimulationError(f"converter_offset: code {item.code} off the DAC's range")
+
+    def column(values):
+        return " ".join(values)
+
     values = dict(spice.standard_values(setting),
-                  TEMPS=" ".join(f"{temp:g}" for temp in temps),
-                  CODES=" ".join(str(code) for code in codes),
-                  WINDOW_MV=f"{search.window_mv:g}", STEPS_WIDE=search.steps_wide,
-                  NEAR_MV=f"{search.near_mv:g}", STEPS_NEAR=search.steps_near)
+                  SUPPLIES=column(f"{item.supply:g}" for item in plan),
+                  TEMPS=column(f"{item.temp_c:g}" for item in plan),
+                  CODES=column(str(int(item.code)) for item in plan),
+                  CENTRES=column(str(item.centre) for item in plan),
+                  WINDOWS_MV=column(f"{item.window_mv:g}" for item in plan),
+                  STEPS=column(str(item.steps) for item in plan))
     figures = spice.run(setting, "converter_offset", spice.render("converter_offset.sp", values))
 
     found = {}
     for name, value in figures.items():
         match = OFFSET_POINT.match(name)
         if match:
-            found[(float(match.group(1)), int(match.group(2)))] = value / 1000
-    missing = [temp for temp, code in zip(temps, codes) if (float(temp), code) not in found]
+            supply, temp, code = match.groups()
+            found[(supply_key(float(supply)), float(temp), int(code))] = value / 1000
+    keys = [(supply_key(item.supply), float(item.temp_c), int(item.code)) for item in plan]
+    missing = [key for key in keys if key not in found]
     if missing:
-        raise spice.SimulationError(f"converter_offset: no offset at {missing} C")
-    return [found[(float(temp), code)] for temp, code in zip(temps, codes)]
+        raise spice.SimulationError(f"converter_offset: no offset at {missing}")
+    return [found[key] for key in keys]
 
 
-def attenuation(setting):
-    """k = Ctot/(Ctot + Cp) from the top-plate step of the MSB."""
-    figures = spice.run(setting, "attenuation",
-                        spice.render("attenuation.sp", spice.standard_values(setting)),
-                        expect=("attenuation",))
-    value = figures["attenuation"]
-    if not 0.9 < value <= 1.0:
-        raise spice.SimulationError(f"attenuation: k = {value} is no top-plate ratio")
-    return value
+@dataclasses.dataclass(frozen=True)
+class OffsetPoint:
+    supply: float
+    temp_c: float
+    code: int
+    vshift: float            # V, as searched
+    offset: float            # V, Vos at the comparator, the DAC's error at the code taken off
 
 
-def offset_run(setting, codes_by_temp, search):
-    offsets = input_offset(setting, codes_by_temp, search)
-    return OffsetRun(temps_c=tuple(float(temp) for temp in codes_by_temp),
-                     codes=tuple(int(code) for code in codes_by_temp.values()),
-                     input_offsets=tuple(offsets), attenuation=attenuation(setting))
+def offset_points(setting, plan, dac):
+    """Comparator offset at each search, from the DAC's weights and k.
+
+    At the search's crossing the input less Vos/k equals the trial level of
+    the code, the sum of its bits' weights times VREF, so Vos/k is vshift
+    plus VREF (code/1024 - trial level).
+    """
+    shifts = search_offsets(setting, plan)
+    points = []
+    for item, vshift in zip(plan, shifts):
+        trial = sum(weight for bit, weight in enumerate(dac.weights) if int(item.code) >> bit & 1)
+        referred = vshift + setting.vref * (item.code / DAC_UNITS - trial)
+        points.append(OffsetPoint(supply=item.supply, temp_c=item.temp_c, code=int(item.code),
+                                  vshift=vshift, offset=referred * dac.attenuation))
+    return points
 
 
-def comparator_noise(setting):
-    """Input-referred noise sigma in V, the estimate of the comparator's noise deck."""
-    figures = spice.run(setting, "comp_noise",
-                        spice.render("comp_noise.sp", spice.standard_values(setting)),
-                        expect=("noise_mv",))
+# ==============================================================================
+# DAC bit weights
+# ==============================================================================
+
+DAC_BITS = 10
+DAC_UNITS = 1024
+
+
+@dataclasses.dataclass(frozen=True)
+class DacRun:
+    steps: tuple             # top-plate step over bottom-plate step of each bit, k w_i
+    attenuation: float       # k = Ctot/(Ctot + Cp)
+    weights: tuple           # w_i = C_i/Ctot, bit 0 first
+
+
+def dac_weights_from_steps(steps):
+    """k and the bit weights from the bits' steps.
+
+    The ten bits hold every unit but the dummy, whose nominal share 1/1024
+    closes the sum; its own mismatch moves k by about 2 ppm.
+    """
+    steps = tuple(float(step) for step in steps)
+    if len(steps) != DAC_BITS or min(steps) <= 0:
+        raise spice.SimulationError(f"dac_weights: steps {steps} are no bit weights")
+    attenuation = sum(steps) / (1 - 1 / DAC_UNITS)
+    return DacRun(steps=steps, attenuation=attenuation,
+                  weights=tuple(step / attenuation for step in steps))
+
+
+def dac_weights(setting):
+    """Bit weights and k from small-signal runs of DAC and comparator."""
+    values = dict(spice.standard_values(setting), VDD=f"{setting.vdd:g}")
+    names = [f"dac_step[{bit}]" for bit in range(DAC_BITS)]
+    figures = spice.run(setting, "dac_weights", spice.render("dac_weights.sp", values),
+                        expect=names)
+    run = dac_weights_from_steps([figures[name] for name in names])
+    if not 0.9 < run.attenuation <= 1.0:
+        raise spice.SimulationError(f"dac_weights: k = {run.attenuation} is no top-plate ratio")
+    return run
+
+
+def comparator_noise(setting, temp_c):
+    """Input-referred noise sigma in V at temp_c, the estimate of the comparator's noise deck."""
+    values = dict(spice.standard_values(setting), TEMP=f"{temp_c:g}")
+    figures = spice.run(setting, f"comp_noise_{temp_c:g}c",
+                        spice.render("comp_noise.sp", values), expect=("noise_mv",))
     sigma = figures["noise_mv"] / 1000
     if not 0 < sigma < 0.01:
         raise spice.SimulationError(f"comp_noise: {figures['noise_mv']} mV is no noise estimate")
     return sigma
+
+
+def noise(setting):
+    return Noise(temps_c=NOISE_TEMPS,
+                 sigmas=tuple(comparator_noise(setting, temp) for temp in NOISE_TEMPS))
 
 
 # ==============================================================================

@@ -127,49 +127,62 @@ def plot_trim(spec, out):
 # ==============================================================================
 
 def read_error_curve(path):
+    """Curves of the error against temperature, keyed by frames and supply."""
     if not path.is_file():
         raise PlotError(f"missing {path}")
     with path.open() as stream:
         rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
-    if not rows or set(rows[0]) != {"temp_c", "vdd", "error_c"}:
-        raise PlotError(f"{path}: expected columns temp_c, vdd, error_c")
+    if not rows or set(rows[0]) != {"temp_c", "vdd", "frames", "error_c"}:
+        raise PlotError(f"{path}: expected columns temp_c, vdd, frames, error_c")
     curves = {}
     for row in rows:
-        curves.setdefault(float(row["vdd"]), ([], []))
-        curves[float(row["vdd"])][0].append(float(row["temp_c"]))
-        curves[float(row["vdd"])][1].append(float(row["error_c"]))
+        key = (int(row["frames"]), float(row["vdd"]))
+        curves.setdefault(key, ([], []))
+        curves[key][0].append(float(row["temp_c"]))
+        curves[key][1].append(float(row["error_c"]))
     return curves
 
 
 def plot_error(spec, out):
-    """Band of the noiseless error over every sample and supply, in 2 C bins.
+    """Band of the error over every sample and supply, in 2 C bins, for one
+    conversion and for the mean of 16.
 
-    The floor of the converter makes each curve a sawtooth of about half an
-    LSB, so the band of each bin is drawn rather than the curves.
+    The floor of the converter makes a single conversion's curve a sawtooth of
+    about half an LSB, so the band of each bin is drawn rather than the curves.
+    Noise is left out of both.
     """
-    plot, axis = pyplot.subplots(figsize=FIGURE_SIZE)
-    for corner in CORNERS:
-        folders = run_folders(spec, "model_trim", f"{corner}_sample_*")
-        lows, highs = {}, {}
-        for folder in folders:
-            for temps, errors in read_error_curve(folder / "error_curve.csv").values():
-                for temp, error in zip(temps, errors):
-                    key = min(int(temp // BIN_C), int(70 // BIN_C) - 1)
-                    lows[key] = min(lows.get(key, error), error)
-                    highs[key] = max(highs.get(key, error), error)
-        keys = sorted(lows)
-        centres = [(key + 0.5) * BIN_C for key in keys]
-        axis.fill_between(centres, [lows[key] for key in keys], [highs[key] for key in keys],
-                          color=COLOURS[corner], alpha=0.3, linewidth=0,
-                          label=f"{corner}, {len(folders)} samples")
-        axis.plot(centres, [highs[key] for key in keys], color=COLOURS[corner], linewidth=0.8)
-        axis.plot(centres, [lows[key] for key in keys], color=COLOURS[corner], linewidth=0.8)
-    axis.axhline(2.5, color="grey", linestyle="--", linewidth=0.8)
-    axis.axhline(-2.5, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("error after trim, noiseless (C)")
-    axis.legend(fontsize=7, loc="lower right")
-    axis.grid(alpha=0.3)
+    plot, axes = pyplot.subplots(1, 2, figsize=(2 * FIGURE_SIZE[0], FIGURE_SIZE[1]), sharey=True)
+    for axis, frames in zip(axes, (1, 16)):
+        for corner in CORNERS:
+            folders = run_folders(spec, "model_trim", f"{corner}_sample_*")
+            lows, highs = {}, {}
+            for folder in folders:
+                curves = read_error_curve(folder / "error_curve.csv")
+                for (count, _), (temps, errors) in curves.items():
+                    if count != frames:
+                        continue
+                    for temp, error in zip(temps, errors):
+                        key = min(int(temp // BIN_C), int(70 // BIN_C) - 1)
+                        lows[key] = min(lows.get(key, error), error)
+                        highs[key] = max(highs.get(key, error), error)
+            if not lows:
+                raise PlotError(f"no {frames}-frame curve in the {corner} samples")
+            keys = sorted(lows)
+            centres = [(key + 0.5) * BIN_C for key in keys]
+            axis.fill_between(centres, [lows[key] for key in keys], [highs[key] for key in keys],
+                              color=COLOURS[corner], alpha=0.3, linewidth=0,
+                              label=f"{corner}, {len(folders)} samples")
+            axis.plot(centres, [highs[key] for key in keys], color=COLOURS[corner], linewidth=0.8)
+            axis.plot(centres, [lows[key] for key in keys], color=COLOURS[corner], linewidth=0.8)
+        limit = 2.5 if frames == 1 else 1.0
+        axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+        axis.axhline(-limit, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_xlabel("temperature (C)")
+        axis.set_title("one conversion" if frames == 1 else f"mean of {frames} frames",
+                       fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("error after trim, noise left out (C)")
+    axes[1].legend(fontsize=7, loc="lower right")
     save(plot, out / "temperature_error.png")
 
 

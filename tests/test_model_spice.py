@@ -36,18 +36,59 @@ def test_garbled_figure_raises():
         spice.parse_figures((CASES / "garbled_figure.out").read_text())
 
 
+def corner_plan():
+    codes = {(1.8, 30): 709, (1.8, 0): 764, (1.8, 70): 633}
+    return blocks.search_plan(1.8, [1.8], codes, blocks.SEARCH_CORNER)
+
+
 def test_offset_search_without_a_temperature_raises(setting, monkeypatch):
     log = (CASES / "offset_missing.out").read_text()
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: spice.parse_figures(log))
     with pytest.raises(spice.SimulationError, match="no offset"):
-        blocks.input_offset(setting, {30: 709, 0: 764, 70: 633}, blocks.SEARCH_CORNER)
+        blocks.search_offsets(setting, corner_plan())
 
 
 def test_offset_search_reads_every_temperature(setting, monkeypatch):
     log = (CASES / "garbled_figure.out").read_text().replace("-1.5y375", "-1.59375")
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: spice.parse_figures(log))
-    offsets = blocks.input_offset(setting, {30: 709, 0: 764, 70: 633}, blocks.SEARCH_CORNER)
+    offsets = blocks.search_offsets(setting, corner_plan())
     assert offsets == pytest.approx([-1.45312e-3, -1.71875e-3, -1.59375e-3])
+
+
+def test_search_plan_centres_each_search():
+    codes = {(supply, temp): 700 + temp for supply in (1.7, 1.8, 1.9) for temp in (30, 0, 70)}
+    plan = blocks.search_plan(1.8, [1.7, 1.8, 1.9], codes, blocks.SEARCH_MISMATCH,
+                              testmode_code=512)
+    rows = [(item.supply, item.temp_c, item.code, item.centre, item.window_mv, item.steps)
+            for item in plan]
+    wide, near, supply = (24, 11), (2, 7), (1, 6)
+    assert rows == [(1.8, 30, 730, -1, *wide), (1.8, 0, 700, 0, *near),
+                    (1.8, 70, 770, 0, *near), (1.8, 30, 512, 0, *near),
+                    (1.7, 30, 730, 0, *supply), (1.9, 30, 730, 0, *supply)]
+
+
+def test_offset_points_take_the_dac_error_off(setting, monkeypatch):
+    # bit 9 half an LSB heavy: both codes hold it, so each crossing sits
+    # 0.5 LSB higher for the same comparator offset
+    weights = [2 ** bit / 1024 for bit in range(10)]
+    weights[9] = 512.5 / 1024
+    dac = blocks.DacRun(steps=(), attenuation=0.98, weights=tuple(weights))
+    plan = blocks.search_plan(1.8, [1.8], {(1.8, 30): 709}, blocks.SEARCH_CORNER,
+                              testmode_code=512)
+    monkeypatch.setattr(blocks, "search_offsets", lambda *args: [-1.0e-3, -0.5e-3])
+    points = blocks.offset_points(setting, plan, dac)
+    assert [point.code for point in points] == [709, 512]
+    assert points[0].offset == pytest.approx(-1.0e-3 * 0.98 - 0.5 / 1024 * 0.98, rel=1e-9)
+    assert points[1].offset == pytest.approx((-0.5e-3 - 0.5 / 1024) * 0.98, rel=1e-9)
+
+
+def test_dac_weights_from_steps():
+    steps = [0.98 * 2 ** bit / 1024 for bit in range(10)]
+    run = blocks.dac_weights_from_steps(steps)
+    assert run.attenuation == pytest.approx(0.98, rel=1e-12)
+    assert run.weights == pytest.approx([2 ** bit / 1024 for bit in range(10)], rel=1e-12)
+    with pytest.raises(spice.SimulationError):
+        blocks.dac_weights_from_steps(steps[:9])
 
 
 def test_operating_point_that_fell_back_to_a_transient_raises():

@@ -72,48 +72,53 @@ ccmp cmp 0 2f
 * ==============================================================================
 * Search
 * ==============================================================================
-* Each temperature is searched at its own code, the sensor's code there. The
-* clock gate holds the comparator in reset through sampling, as in the
-* converter, so it decides once, on the floating top plate. cmp is read from
-* the last point before the second falling edge of clk, against vdd/2, and
-* the offset is the vshift at which cmp turns high. The
-* first search spans @WINDOW_MV@ mV either side of zero, the later ones
-* @NEAR_MV@ mV either side of its result, because drift and code move the
-* offset far less than mismatch does. reset rereads the deck and restores the
-* corner's temperature, so the temperature is set again after every reset. A
-* search whose crossing lies outside its window stops the run. The time step
-* is limited to 100 ns, which gave the same offset as 5 ns in half the time.
+* Each search sets its own supply, temperature and code. The clock gate holds
+* the comparator in reset through sampling, as in the converter, so it decides
+* once, on the floating top plate. cmp is read from the last point before the
+* second falling edge of clk, against vdd/2, and the offset is the vshift at
+* which cmp turns high. A search spans its window either side of zero or of an
+* earlier search's result, because drift, supply and code move the offset far
+* less than mismatch does. reset rereads the deck and restores the corner's
+* temperature, so the temperature is set again after every reset. A search
+* whose crossing lies outside its window stops the run. The time step is
+* limited to 100 ns, which gave the same offset as 5 ns in half the time.
 .control
+compose supplies values @SUPPLIES@
 compose temps values @TEMPS@
 compose codes values @CODES@
+compose centres values @CENTRES@
+compose windows values @WINDOWS_MV@
+compose step_counts values @STEPS@
+let results = 0 * vector(length(temps))
 let pass = 0
 let low = 0
 let high = 0
 let low_start = 0
 let high_start = 0
 let middle = 0
+let centre = 0
 let steps = 0
 let step_count = 0
-let offset_first = 0
 let result = 0
+let supply_now = 0
 let temperature = 0
 let code_now = 0
 
 while pass < length(temps)
+  let supply_now = supplies[pass]
   let temperature = temps[pass]
   let code_now = codes[pass]
+  alterparam vdd = $&supply_now
   alterparam code = $&code_now
-  if pass eq 0
-    let low = -@WINDOW_MV@ / 1000
-    let high = @WINDOW_MV@ / 1000
-    let step_count = @STEPS_WIDE@
-  else
-    let low = offset_first - @NEAR_MV@ / 1000
-    let high = offset_first + @NEAR_MV@ / 1000
-    let step_count = @STEPS_NEAR@
+  let centre = 0
+  if centres[pass] ge 0
+    let centre = results[centres[pass]]
   end
+  let low = centre - windows[pass] / 1000
+  let high = centre + windows[pass] / 1000
   let low_start = low
   let high_start = high
+  let step_count = step_counts[pass]
 
   let steps = 0
   while steps < step_count
@@ -134,19 +139,17 @@ while pass < length(temps)
   end
 
   if low eq low_start
-    echo "converter_offset: cmp was high over the whole window at $&temperature C"
+    echo "converter_offset: cmp was high over the whole window at $&supply_now V, $&temperature C, code $&code_now"
     quit 1
   end
   if high eq high_start
-    echo "converter_offset: cmp was low over the whole window at $&temperature C"
+    echo "converter_offset: cmp was low over the whole window at $&supply_now V, $&temperature C, code $&code_now"
     quit 1
   end
 
-  let result = 1000 * (low + high) / 2
-  if pass eq 0
-    let offset_first = (low + high) / 2
-  end
-  echo "input_offset_mv[$&temperature,$&code_now] = $&result"
+  let results[pass] = (low + high) / 2
+  let result = 1000 * results[pass]
+  echo "input_offset_mv[$&supply_now,$&temperature,$&code_now] = $&result"
   let pass = pass + 1
 end
 .endc
