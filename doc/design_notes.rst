@@ -234,8 +234,39 @@ CX, CY               Delay at 1 mV  Offset sigma  Drift, 3 sigma  Noise
 With less capacitance X and Y fall further before clk1 and the latch pair
 regenerates with less gate drive, so the delay grows faster than the offset
 falls, and at 12 fF it keeps only 18% of margin to the specification's 4 ns. CX
-and CY stay at 25 fF, and the stretch row comparator_offset_drift prints as
-missed (datasheet section 4).
+and CY stayed at 25 fF, and the stretch row comparator_offset_drift printed as
+missed, until note 5.7.
+
+5.7 The offset moved with the supply
+-----------------------------------
+The averaged readout of the model (note 8.7) searches the converter offset at
+1.7 and 1.9 V as well as 1.8 V, and under mismatch the offset moved by about 5%
+of itself over 0.1 V: ss_cold sample 6 read 5.71, 6.08 and 6.42 mV at 1.7, 1.8
+and 1.9 V (vshift at 30 C and code 709, scratch searches on the sample's
+netlist). Its supply term of 0.196 C set temperature_error_avg16_body to
+0.624 C against 0.6 C (`signoff sim signoff/sensor.toml model_trim --corner
+ss_cold,ff_hot -j 6`). Most of the offset is the latch's mismatch divided by
+the preamplifier's gain, and the latch pair's drive follows X and Y, which
+start from vdd. Smaller CX and CY raise the gain, and the same scratch
+searches with CX and CY edited in the extracted netlist gave the following
+(delay from the comp_delay deck at ss_cold and 70 C on the same edited
+netlists).
+
+===================  =============  ==============  ===================
+CX, CY               Delay          Offset, 1.8 V   Offset, 1.7 to 1.9 V
+===================  =============  ==============  ===================
+3.4 x 3.4 um, 25 fF  1.50 ns        6.08 mV         0.70 mV
+2.8 x 2.8 um, 17 fF  1.77 ns        4.51 mV         0.44 mV
+2.6 x 2.6 um, 15 fF  2.06 ns        4.09 mV         0.36 mV
+2.3 x 2.3 um, 12 fF  2.95 ns        3.57 mV         0.23 mV
+===================  =============  ==============  ===================
+
+CX and CY are now drawn 2.6 um square, which halves the supply's move and
+keeps half the specification's 4 ns of delay as margin. On the redrawn and
+extracted comparator `signoff sim signoff/sensor.toml comp_delay comp_noise
+comp_offset -j 7` gave 2.15 ns of delay, an offset sigma of 3.02 mV, a drift
+of 0.242 mV (3 sigma), which meets its stretch row, and 0.306 mV of noise.
+Note 5.6's trade-off weighed delay against the drift alone.
 
 6 Mismatch rows
 ===============

@@ -252,6 +252,7 @@ def mirror(devices):
 QUAD_W = 2.0    # four fingers of 2/0.5 give the 8/0.5 of each pair device
 QUAD_L = 0.5
 QUAD_LIFT = 1.2    # keeps the x and y tracks clear of the CX and CY bottom plates
+CX_SIDE = 2.6      # CX and CY, um; design note 5.7
 
 quad_length = 6 * QUAD_L + 7 * SD
 quad_x0 = -quad_length / 2
@@ -428,15 +429,17 @@ via_up(a_x, a_level, "met4")
 box("met4", -0.3, a_level - 0.3, a_x + 0.3, a_level + 0.3)
 box("met4", -0.3, a_level, 0.3, ct_y + 0.5)
 
-# CX and CY, 25 fF from x and y to vss, over the input pair
+# CX and CY, 15 fF from x and y to vss, over the input pair
 # lands on the x and y columns beside the second row of the quad
 band = edge_q2 + QUAD_W / 2
+half = CX_SIDE / 2
 for side, net in ((-1, "x"), (1, "y")):
     xc = side * 5.5
-    mim(xc - 1.7, 0.6, xc + 1.7, 4.0, rail_q1, column(xc - 1.5, xc + 1.5, 0.2, 0.65))
+    mim(xc - half, 0.6, xc + half, 0.6 + CX_SIDE, rail_q1,
+        column(xc - half + 0.2, xc + half - 0.2, 0.2, 0.65))
     column_x = columns[net][0]
     land_on_column(column_x, band)
-    box("met4", column_x - 0.3, 3.0, column_x + 0.3, band + 0.3)
+    box("met4", column_x - 0.3, 0.2 + CX_SIDE, column_x + 0.3, band + 0.3)
 
 # ==============================================================================
 # Ports

@@ -52,10 +52,11 @@ xmn4  a    clkb vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd
 * CT sets the charge of one evaluation and so the noise (80 fF)
 xct   a    vdd  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 
-* X and Y loads, 25 fF each, so that X and Y drop about 0.5 V and the gain is
-* about 11 at typical
-xcx   x    vss  sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcy   y    vss  sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* X and Y loads, 15 fF each beside about 13 fF of wiring, small enough that
+* the preamplifier's gain keeps the latch's mismatch and its move with the
+* supply off the input (design note 5.7)
+xcx   x    vss  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xcy   y    vss  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * ==============================================================================
 * Latch
