@@ -188,18 +188,25 @@ from 0.16 C to under 0.004 C.
 
 The model (model/) gives VBE from a fit of its diode equation to DC runs of
 reference and pnp_sensor, with the trim table as the sum of the base units'
-current and each leg's, and the code from the converter's offset, found by
-a search on the DAC itself with the extracted comparator, the top plate's
-attenuation and the comparator's .noise estimate. Its benches, model_vbe and
-model_trim, make their own block runs at each corner and mismatch sample. The
-trim procedure (trim/) runs on the model in model_trim and on the transistors
-in `make trim`. The SAR control goes through the stock OpenROAD flow with
-sky130_fd_sc_hd in the bench sar_flow (flow/run.sh), and its committed
-routed netlist is simulated as the kit's cell subcircuits by
-macro_power_down (scripts/gen_logic_deck.py). The design notes,
-sections 8 to 10, give the failures met while they were built, and sections 11
-to 14 those of the cascoded reference, the modes of the SAR control, the
-100 kS/s conversions and the sign-off's CPU time.
+current and each leg's. Its converter decides against the DAC's bit weights,
+taken in every run from small-signal runs of cap_dac with the comparator
+(benches/model/dac_weights.sp), with the comparator's offset passing through
+searches on the DAC itself at the sensor's codes at 0, 30 and 70 C, at the
+test-mode code and at each supply, and with the comparator's noise estimated
+at 0 and 70 C and referred through the top plate's attenuation. VREF at use
+may differ from VREF at trim by a ratio and a temperature coefficient, and
+every accuracy figure holds with both at zero. A reading of N frames is the
+mean code under the noise, and its spread and that of the trim's two means
+enter as 3-sigma bounds. Its benches, model_vbe and model_trim, make their
+own block runs at each corner and mismatch sample. The trim procedure (trim/)
+reads each word as the second of two SUMs of 64 frames, on the model in
+model_trim and on the transistors in `make trim`. The SAR control goes
+through the stock OpenROAD flow with sky130_fd_sc_hd in the bench sar_flow
+(flow/run.sh), and its committed routed netlist is simulated as the kit's
+cell subcircuits by macro_power_down (scripts/gen_logic_deck.py). The design
+notes, sections 8 to 10, give the failures met while they were built, and
+sections 11 to 14 those of the cascoded reference, the modes of the SAR
+control, the 100 kS/s conversions and the sign-off's CPU time.
 
 The return ratio of the beta-multiplier loop (reference_loop_gain) is taken by
 benches/ref_loop.sp, which holds pbias at its operating point and steps it by
