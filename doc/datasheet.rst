@@ -159,9 +159,9 @@ capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and capacitors).
 ============================
 
 Every row below was measured by `signoff run signoff/sensor.toml` in one run
-of `.ci/run` on a clean clone of the project at commit cbc3680 on 2026-12-26
+of `.ci/run` on a clean clone of the project at commit 0f1ba29 on 2026-12-26
 (signoff 1.6c, ngspice-45), the sign-off run of this datasheet. It ended in
-SIGNOFF PASS with 46 of 46 items and 6 of 6 planted faults caught. Each figure
+SIGNOFF PASS with 50 of 50 items and 6 of 6 planted faults caught. Each figure
 is the worst over the corners of section 3, and over the temperatures, inputs,
 clock rates and mismatch samples that the row names. The source column says
 whether it comes from the model, from schematics or from the extracted
@@ -182,8 +182,8 @@ layout (capacitance only). The rows of the specification are given first.
    * - testmode_conversion
      - Test-mode conversion of 0.25, 0.5 and 0.75 VREF through 1 kOhm
      - at most 3 LSB
-     - 1.5 LSB
-     - tt 0.25 VREF
+     - 2.5 LSB
+     - ff_hot 0.75 VREF
      - schematics, extracted comparator
    * - sensor_conversion_typical
      - Conversion of the sensor VBE at typical
@@ -194,31 +194,31 @@ layout (capacitance only). The rows of the specification are given first.
    * - sensor_conversion_corners
      - Conversion of the sensor VBE at 0 C and 70 C
      - at most 3 LSB
-     - 2.2766 LSB
-     - ff_hot 0 C
+     - 2.4381 LSB
+     - ff_hot 70 C
      - schematics, extracted comparator
    * - supply_current
      - Analog supply current converting 10 kS/s
      - at most 25 uA
-     - 4.6173 uA
+     - 4.6171 uA
      - tt
      - schematics, extracted comparator
    * - comparator_delay
      - Comparator delay at 1 mV, slow corner
      - at most 4 ns
-     - 1.496 ns
+     - 2.1509 ns
      - ss_cold 70 C
      - extracted
    * - comparator_offset
      - Comparator offset sigma, 30 samples
      - at most 12 mV
-     - 4.304 mV
+     - 3.019 mV
      - tt
      - extracted, mismatch
    * - comparator_noise
      - Comparator input noise, .noise estimate (stretch)
      - at most 0.5 mV
-     - 0.30408 mV
+     - 0.30558 mV
      - ff_hot
      - extracted
    * - trim_range_low
@@ -248,20 +248,20 @@ layout (capacitance only). The rows of the specification are given first.
    * - model_agreement
      - Model against transistors on the VBE code
      - at most 2 LSB
-     - 0 LSB
-     - tt
+     - 1 LSB
+     - ss_cold
      - model against schematics, extracted comparator
    * - temperature_error
      - Error after one-point trim, 0 to 70 C, 1.7 to 1.9 V, 10 samples a corner
      - at most 2.5 C
-     - 1.0962 C
-     - ff_hot sample 7
+     - 1.1811 C
+     - ss_cold sample 5
      - model
    * - temperature_error_body
      - Same over 30 to 45 C (stretch)
      - at most 1 C
-     - 0.97822 C
-     - ff_hot sample 7
+     - 1.0623 C, missed
+     - tt sample 7
      - model
    * - logic_bench
      - Failed checks of the SAR control bench
@@ -353,14 +353,14 @@ leave out.
    * - sensor_conversion_fast
      - Conversion of the sensor VBE at 0 C and 70 C, 100 kS/s
      - at most 3 LSB
-     - 2.2766 LSB
-     - ff_hot 100 kS/s 0 C
+     - 2.4382 LSB
+     - ff_hot 100 kS/s 70 C
      - schematics, extracted comparator
    * - testmode_conversion_fast
      - Test-mode conversion of 0.25 and 0.75 VREF, 100 kS/s
      - at most 3 LSB
-     - 1.5 LSB
-     - tt 100 kS/s 0.75 VREF
+     - 2.5 LSB
+     - ff_hot 100 kS/s 0.75 VREF
      - schematics, extracted comparator
    * - power_down_current
      - Analog supply with EN low, clocks running, typical
@@ -383,14 +383,14 @@ leave out.
    * - wake_conversion
      - Second frame after EN rises, 10 kS/s
      - at most 3 LSB
-     - 1.8915 LSB
-     - tt 10 kS/s
+     - 2.4378 LSB
+     - ff_hot 10 kS/s
      - schematics, extracted comparator
    * - wake_conversion_fast
      - Second frame after EN rises, 100 kS/s
      - at most 3 LSB
-     - 1.8916 LSB
-     - tt 100 kS/s
+     - 2.4387 LSB
+     - ff_hot 100 kS/s
      - schematics, extracted comparator
    * - wake_dropped_frame
      - DONE pulses in the dropped frame, 10 and 100 kS/s
@@ -431,8 +431,38 @@ leave out.
    * - temperature_error_typical
      - Error after one-point trim, typical part without mismatch
      - at most 2.5 C
-     - 0.83223 C
+     - 0.94425 C
      - tt
+     - model
+   * - temperature_error_3sigma
+     - Error after one-point trim, mean plus 3 sigma of 10 samples
+     - at most 2.5 C
+     - 1.2441 C
+     - ss_cold
+     - model
+   * - temperature_error_avg16
+     - Error of a mean of 16 frames, 0 to 70 C, 1.7 to 1.9 V, 10 samples a corner
+     - at most 1 C
+     - 0.65198 C
+     - ss_cold sample 5
+     - model
+   * - temperature_error_avg16_body
+     - Same over 30 to 45 C
+     - at most 0.6 C
+     - 0.55637 C
+     - tt sample 7
+     - model
+   * - temperature_error_avg16_body_stretch
+     - Same against a stretch goal
+     - at most 0.3 C
+     - 0.55637 C, missed
+     - tt sample 7
+     - model
+   * - reading_noise_avg16
+     - rms of the comparator's noise in a mean of 16 frames
+     - at most 0.05 C
+     - 0.042734 C
+     - ff_hot sample 5
      - model
    * - trim_step_mismatch
      - Largest word step, 30 samples
@@ -473,86 +503,230 @@ leave out.
    * - comparator_offset_cold
      - Comparator offset sigma at 0 C, 30 samples
      - at most 12 mV
-     - 4.2835 mV
+     - 3.0205 mV
      - tt
      - extracted, mismatch
    * - comparator_offset_hot
      - Comparator offset sigma at 70 C, 30 samples
      - at most 12 mV
-     - 4.3355 mV
+     - 3.02 mV
      - tt
      - extracted, mismatch
    * - comparator_offset_drift
      - Offset drift 0 C to 70 C, 3 sigma about the mean (stretch)
      - within 0.358 mV
-     - 0.40716 mV, missed
+     - -0.24249 mV (mean less 3 sigma)
      - tt
      - extracted, mismatch
 
-The two stretch rows print and gate nothing. temperature_error_body is met in
-this run at 0.978 C, where the landed design before the cascoded reference
-printed 1.063 C, because the supply term fell from 0.16 C to under 0.004 C.
-comparator_offset_drift is missed because the drawn wiring lowers the
-preamplifier's gain. The offset drift enters the temperature error as
-err_offset_drift_c, at most 0.128 C in the 31 model_trim runs of the same
-sign-off run.
+The stretch rows print and gate nothing. temperature_error_body and
+temperature_error_avg16_body_stretch are missed. comparator_offset_drift is
+met since CX and CY were drawn at 15 fF (design note 5.7), which also brought
+the comparator's offset sigma from 4.30 to 3.02 mV.
 
-The contributions to temperature_error that model_trim prints are given below
-for the worst sample of each corner in the same run. Each is a readout with
-that one effect alone, against the part trimmed exactly at 1.8 V.
+Every accuracy figure holds with VREF equal at trim and in use: the same
+reference, stable over temperature. A VREF at use 0.1% above VREF at trim
+moves a reading by up to 0.418 C over 0 to 70 C, and a VREF coefficient of
+10 ppm/K by up to 0.132 C (model_trim at tt without mismatch; 0.415 to 0.421 C
+and 0.130 to 0.133 C over every run). A reading is taken as
+T = map(mean + 0.5 - offset), with the mean of N codes. For N = 1 the model
+takes the noiseless code and adds 3 sigma of the comparator's noise; for a
+mean it takes the expected code under that noise, whose dither ripple it
+keeps, and adds 3 sigma of the mean's spread. Both add 3 sigma of the trim's
+two means of 64 frames.
+
+The contributions that model_trim prints are given below for the sample with
+the largest temperature_error at each corner. Each is a readout with that one
+effect alone, against the part trimmed exactly at 1.8 V, read without
+decisions through an ideal DAC. The noiseless part and the bounds are taken
+at each temperature and summed there, so the total is less than the sum of
+the contributions.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure, C
-     - tt (sample 6)
+   * - One conversion, C
+     - tt (sample 7)
      - ss_cold (sample 5)
-     - ff_hot (sample 7)
-   * - temp_error_c, noiseless part plus 3 sigma of noise
-     - 0.936
-     - 0.965
-     - 1.096
-   * - noiseless part (at 69.2 C and 1.8 V, 67.9 C and 1.7 V, 70.0 C and 1.8 V)
-     - 0.486
-     - 0.549
-     - 0.593
-   * - quantization
+     - ff_hot (sample 5)
+   * - temp_error_c
+     - 1.108
+     - 1.181
+     - 1.107
+   * - noiseless part (at 59.5 C and 1.7 V, 69.5 C and 1.9 V, 68.9 C and 1.9 V)
+     - 0.524
+     - 0.618
+     - 0.499
+   * - quantization, the floor of one code
      - 0.272
      - 0.272
-     - 0.271
-   * - trim step, means of 16 and offset reading
-     - 0.075
-     - 0.174
-     - 0.182
-   * - offset drift
-     - 0.118
-     - 0.039
-     - 0.071
-   * - supply, 1.7 V and 1.9 V against 1.8 V
-     - 0.002
-     - 0.001
-     - 0.004
-   * - curvature against the map
-     - 0.037
-     - 0.089
-     - 0.082
+     - 0.270
    * - noise, 3 sigma of one conversion
-     - 0.451
-     - 0.416
-     - 0.503
-   * - comparator noise estimate, mV
-     - 0.269
-     - 0.248
-     - 0.300
+     - 0.475
+     - 0.480
+     - 0.513
+   * - trim reading, test-mode offset and 3 sigma of two means
+     - 0.142
+     - 0.117
+     - 0.136
+   * - trim step, applied word against the word read
+     - 0.112
+     - 0.082
+     - 0.066
+   * - offset drift over temperature
+     - 0.140
+     - 0.128
+     - 0.093
+   * - supply, 1.7 V and 1.9 V against 1.8 V
+     - 0.079
+     - 0.097
+     - 0.078
+   * - curvature against the map
+     - 0.056
+     - 0.089
+     - 0.023
+   * - DAC weights, after the trim
+     - 0.018
+     - 0.038
+     - 0.037
+   * - comparator noise at 0 C and 70 C, mV
+     - 0.254, 0.294
+     - 0.258, 0.298
+     - 0.275, 0.316
    * - applied trim word
      - 24
-     - 25
-     - 29
+     - 23
+     - 32
 
-Over the 30 mismatch samples the applied word ranged from 20 to 34, and no part
-was flagged out of range or rejected. The supply term was 0.16 to 0.17 C before
-the reference was cascoded.
+The readings averaged over 16 and 64 frames are given below: the largest
+over 10 samples of each corner, and the typical part at tt. A reading of 16
+frames lies within 0.65 C over 0 to 70 C and within 0.56 C over 30 to 45 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Averaged reading, C
+     - tt typical
+     - tt
+     - ss_cold
+     - ff_hot
+   * - N = 16, 0 to 70 C
+     - 0.461
+     - 0.586
+     - 0.652
+     - 0.609
+   * - N = 16, 30 to 45 C
+     - 0.317
+     - 0.556
+     - 0.507
+     - 0.458
+   * - N = 64, 0 to 70 C
+     - 0.367
+     - 0.493
+     - 0.560
+     - 0.517
+   * - N = 64, 30 to 45 C
+     - 0.225
+     - 0.462
+     - 0.414
+     - 0.363
+
+The contributions of an N = 16 reading are given below for the worst sample
+of each corner over each range, in the order of the averaged budget. The
+trim step, offset drift, supply, curvature and DAC terms are those of a
+single conversion over the same range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - N = 16, C
+     - tt, 0-70
+     - ss_cold, 0-70
+     - ff_hot, 0-70
+     - tt, 30-45
+     - ss_cold, 30-45
+     - ff_hot, 30-45
+   * - sample
+     - 7
+     - 5
+     - 7
+     - 7
+     - 10
+     - 5
+   * - total
+     - 0.586
+     - 0.652
+     - 0.609
+     - 0.556
+     - 0.507
+     - 0.458
+   * - quantizer ripple under dither
+     - 0.044
+     - 0.042
+     - 0.040
+     - 0.035
+     - 0.037
+     - 0.027
+   * - noise, 3 sigma of the mean
+     - 0.205
+     - 0.205
+     - 0.205
+     - 0.200
+     - 0.200
+     - 0.201
+   * - trim reading
+     - 0.142
+     - 0.117
+     - 0.117
+     - 0.126
+     - 0.138
+     - 0.113
+   * - trim step
+     - 0.112
+     - 0.082
+     - 0.012
+     - 0.105
+     - 0.138
+     - 0.062
+   * - offset drift
+     - 0.140
+     - 0.128
+     - 0.139
+     - 0.020
+     - 0.025
+     - 0.004
+   * - supply
+     - 0.079
+     - 0.097
+     - 0.077
+     - 0.076
+     - 0.010
+     - 0.075
+   * - curvature
+     - 0.056
+     - 0.089
+     - 0.082
+     - 0.021
+     - 0.003
+     - 0.010
+   * - DAC weights
+     - 0.018
+     - 0.038
+     - 0.016
+     - 0.013
+     - 0.021
+     - 0.012
+
+The rms resolution of one reading, the spread of its code under the
+comparator's noise with the quantizer's share, over the map's slope at its
+flattest, is 0.273 C at N = 1, 0.0683 C at N = 16 and 0.0342 C at N = 64 at
+tt without mismatch, and within 0.0002 C of those at every corner and sample.
+The comparator's noise alone is 0.040 C rms in an N = 16 reading
+(reading_noise_avg16). Over the 30 mismatch samples the applied word ranged
+from 18 to 33, and no part was flagged out of range or rejected.
 
 
 5 Conversion frame
@@ -699,38 +873,38 @@ frame.
    * - tt, 0 C
      - 4.375
      - 787
-     - 4.777
+     - 4.776
      - 86.0
    * - tt, 27 C
      - 4.617
      - 831
-     - 5.035
+     - 5.033
      - 90.6
    * - tt, 70 C
      - 5.040
      - 907
-     - 5.477
-     - 98.6
+     - 5.475
+     - 98.5
    * - ss_cold, 0 C
      - 3.929
      - 668
-     - 4.302
+     - 4.301
      - 73.1
    * - ss_cold, 70 C
      - 4.498
      - 765
-     - 4.894
+     - 4.892
      - 83.2
    * - ff_hot, 0 C
      - 5.040
      - 958
-     - 5.488
-     - 104.3
+     - 5.486
+     - 104.2
    * - ff_hot, 70 C
-     - 6.128
-     - 1164
-     - 6.628
-     - 125.9
+     - 6.133
+     - 1165
+     - 6.633
+     - 126.0
 
 The tt, 27 C figure at 100 kS/s is the reported frame of wake_convert, the
 only whole-circuit run of the sign-off at that rate and temperature.
@@ -785,6 +959,33 @@ from EN rising, and its energy with the logic is given below.
    * - N = 64, nJ
      - 59.65
      - 11.4
+
+The resolution figure of merit of a reading is its energy times the square of
+its rms resolution (section 4, tt without mismatch), and is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Reading
+     - rms resolution, C
+     - 10 kS/s, pJ K^2
+     - 100 kS/s, pJ K^2
+   * - N = 1
+     - 0.273
+     - 145
+     - 27.0
+   * - N = 16
+     - 0.0683
+     - 73.2
+     - 14.0
+   * - N = 64
+     - 0.0342
+     - 69.6
+     - 13.3
+
+The quantizer's share of the spread falls with N, so the figure of merit
+improves from N = 1 to N = 16 and hardly beyond.
 
 Between readings EN is low. The current of the whole macro in power-down is
 taken by macro_power_down from short transients at every corner: the analog
@@ -967,45 +1168,46 @@ Their figures are given below.
      - `make trim-model` (model)
    * - offset, LSB
      - 1.5
-     - 1.6875
+     - 1.5
    * - raw code at word 27 (mean)
      - 710
-     - 710.31
+     - 710.3125
    * - computed word, 79 r - 52
      - 26.964
-     - 26.601
+     - 26.060
    * - words read in sensor mode
+     - 27, 26, 25, 24
      - 27, 26, 25
-     - 27, 26
    * - applied word
+     - 25
      - 26
-     - 27
    * - residual, LSB
      - 0.012 (-0.007 C)
-     - 0.137
-   * - frames a reading, first dropped
+     - 0.028
+   * - frames a reading
      - 3 simulated, as 2 SUMs of 64
-     - 17
+     - 2 SUMs of 64
    * - wall time
-     - 9 min 22 s
-     - about 50 s (alone)
+     - 11 min 0 s
+     - 67 s (alone)
 
 `make trim` ran `signoff sim signoff/sensor.toml trim_circuit --corner tt
---samples 0 --at temp=30 --at vdd=1.8 -j 3` once at 260a607 after `make
+--samples 0 --at temp=30 --at vdd=1.8 -j 3` once at 3a491a8 after `make
 all`, in a working copy rather than a clean clone. Each reading's transient
-of four frames took 131 to 146 s. The SAR control does not report the first
+of four frames took about 130 s. The SAR control does not report the first
 frame after reset, so each transient converts one frame more than it
-reports. The transistors are noiseless, so each of its means is a whole code
-and its residual is known only to within one LSB. It was not run at the ss
-and ff corners on these circuits. The model column is model_trim at tt
-without mismatch in the sign-off run of section 4 (the row
-temperature_error_typical). It was made with the earlier reading of 16
-conversions after a dropped first, and `make trim-model` cannot rerun it
-until the model's tester gives sums (section 12). `make trim-mode-change`
-converts two reported frames with TM falling 1 us after sample falls. Its
-first done held 513, the force pad, and its second 710, the sensor, which is
-why every reading drops its first SUM (design note 12, before the cascoded
-reference was merged).
+reports. The transistors are noiseless, so each of their means is a whole
+code and the residual is known only to within one LSB: words 27 to 25 all read
+710, and the walk stopped at 24, which read 709. It was not run at the ss and
+ff corners on these circuits. The model column is model_trim at tt without
+mismatch in the sign-off run of section 4 (the row
+temperature_error_typical), which `make trim-model` reruns. Its tester writes
+each SUM as the nearest whole number to 64 expected codes under the
+comparator's noise, and the test-mode reading has the converter's own offset
+at code 512 (design note 8.8). `make trim-mode-change` converts two reported
+frames with TM falling 1 us after sample falls. Run at 0f1ba29, its first done
+held 513, the force pad, and its second 710, the sensor, which is why every
+reading drops its first SUM (design note 12.5).
 
 9 VREF load
 ===========
@@ -1107,9 +1309,11 @@ at words 0 and 63:
 
 .. image:: trim_range.png
 
-Noiseless temperature error after the one-point trim over 0 to 70 C at 1.7,
-1.8 and 1.9 V, every mismatch sample of each corner (model_trim, model). The
-error of section 4 adds 3 sigma of noise to the worst of these curves:
+Temperature error after the one-point trim over 0 to 70 C at 1.7, 1.8 and
+1.9 V, every mismatch sample of each corner (model_trim, model), for one
+conversion (its noiseless code) and for the mean of 16 frames (its expected
+code under the comparator's noise). The errors of section 4 add the 3-sigma
+bounds of the reading's noise and of the trim's reading to these curves:
 
 .. image:: temperature_error.png
 
@@ -1136,25 +1340,21 @@ The items below are known and not covered by this datasheet's figures.
 - Only the comparator is drawn. The reference, the sensor, the mux, the DAC,
   the clock gate and the routed SAR control are not yet placed in one layout,
   so their figures come from schematics with estimated wire loads.
-- The model is the single-conversion model of section 4. It takes VREF as
-  exact and equal at trim and in use, the DAC as ideal, the converter offset
-  as a line through three searches and the noise from one temperature, and
-  it does not yet model the averaged readout, so no accuracy figure is given
-  for N above 1.
-- The trim procedure reads each word as a SUM of 64 frames, but the model's
-  tester still gives single conversions, so model_trim and `make trim-model`
-  stop until it gives sums. The model figures of sections 4 and 8 come from
-  the earlier reading of 16 conversions a word.
-- The stretch row comparator_offset_drift is missed, as section 4 says.
+- The model follows the converter offset through searches at the sensor's
+  codes at 0, 30 and 70 C and at the test-mode code. Between nearby codes
+  the offset moves by up to 0.1 mV (design note 8.8), which three searches
+  do not follow, and at 1.7 and 1.9 V the offset is searched at 30 C alone
+  and follows the 1.8 V curve (design note 8.7).
+- The trim checks each reading on its mean, so one frame at the force pad
+  inside a sensor reading moves the mean by about 3 LSB and is not caught
+  (section 8).
+- The stretch rows temperature_error_body and
+  temperature_error_avg16_body_stretch are missed, as section 4 says.
 - Antenna and density rules of the comparator layout were not run.
 - The whole-circuit and comparator benches were not run again at the
   crossings on these circuits (the reference's short benches were), the sf
   and fs crossings and mismatch at the crossings were not run, and `make trim`
   ran at tt only on these circuits.
-- The converter offset that the model uses depends on the code (design note
-  8.2). The test-mode offset is taken at code 512 and the sensor converts near
-  code 700, and the model does not carry that difference, which is estimated
-  at 0.05 C at 70 C.
 - The SAR control's power-down current comes from the kit's cell
   subcircuits without wire capacitance and without source and drain
   junctions, which those subcircuits do not give. Its clock power with EN
@@ -1164,5 +1364,5 @@ The items below are known and not covered by this datasheet's figures.
   transistors. The cosimulation draws no current, so the logic's share of
   the conversion energy is OpenSTA's figure of section 7.
 - The sign-off's CPU time is above the 100 minutes that the plan sets for
-  today's rows (README section 4, design note 14.11), and the item stands
-  on signoff/pending.
+  the rows before the model's repairs (README section 4, design note 14.11),
+  and the item stands on signoff/pending.

@@ -431,8 +431,10 @@ datasheet section 4 gives the figures.
 --------------------------------------------------
 With the test-mode code searched in its own right, the trim's offset reading
 at tt was -1.325 mV at code 512 against -1.648 mV at code 708 (`signoff sim
-signoff/sensor.toml model_trim --corner tt --samples 0 -j 1`), 0.33 LSB, and
-the applied word moved from 27 to 26. Note 8.2 put the cause in the VREF pin's
+signoff/sensor.toml model_trim --corner tt --samples 0 -j 1`, CX and CY at
+25 fF), 0.33 LSB, and the applied word moved from 27 to 26. With CX and CY at
+15 fF (note 5.7) the sign-off run of datasheet section 4 gives -1.448 and
+-1.802 mV. Note 8.2 put the cause in the VREF pin's
 100 Ohm, but with the pin at 1 mOhm the searches at 0 C still gave -1.392 mV
 at code 512 against -1.726 mV at 710 (scratch runs, tt). The kickback on the
 floating top plate returns through the set bits' pfets to VREF and the clear
@@ -845,3 +847,7 @@ given below.
 The end state overruns 200 minutes at these methods, so today's rows must come
 down further, or the readout supplies' offsets be searched at 30 C alone with
 their temperature dependence taken from 1.8 V, which saves about 15 minutes.
+The model's repairs took the second way (note 8.7). With them `.ci/run` took
+131.8 minutes of CPU on a clean clone at 0f1ba29, and model_trim 40.9 minutes
+against 31.0, so the first two items above came to about 12 minutes against
+the 29 estimated, and the end state to about 186 minutes.

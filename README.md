@@ -94,9 +94,9 @@ main curves. `signoff run CONFIG` checks a whole configuration and prints its
 verdict, while `signoff sim CONFIG BENCH --corner C` runs one bench at one
 corner and prints its figures and rows, which is how single benches are run
 while designing. The tables below give every row of `.ci/run` on a clean
-clone of main at commit cbc3680 with an empty HOME on 2026-12-26 (signoff
-1.6c, ngspice-45), taken from the spec/values.csv of its `signoff run
-signoff/sensor.toml`. That ended in SIGNOFF PASS, with 46 of 46 items and 6 of
+clone of main at commit 0f1ba29 with an empty HOME on 2026-12-26 (signoff
+1.6c, ngspice-45), taken from the report.json of its `signoff run
+signoff/sensor.toml`. That ended in SIGNOFF PASS, with 50 of 50 items and 6 of
 6 planted faults, and signoff/comparator.toml in SIGNOFF PASS too. The
 macro's power-down rows run the SAR control's routed netlist as the kit's
 cell subcircuits. The source
@@ -107,20 +107,20 @@ these:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| testmode_conversion | at most 3 LSB | 1.5 LSB | tt 0.25 VREF | schematics, extracted comparator | met |
+| testmode_conversion | at most 3 LSB | 2.5 LSB | ff_hot 0.75 VREF | schematics, extracted comparator | met |
 | sensor_conversion_typical | at most 3 LSB | 1.8919 LSB | tt | schematics, extracted comparator | met |
-| sensor_conversion_corners | at most 3 LSB | 2.2766 LSB | ff_hot 0 C | schematics, extracted comparator | met |
-| supply_current | at most 25 uA | 4.6173 uA | tt | schematics, extracted comparator | met |
-| comparator_delay | at most 4 ns | 1.496 ns | ss_cold 70 C | extracted | met |
-| comparator_offset | at most 12 mV | 4.304 mV | tt | extracted, mismatch | met |
-| comparator_noise (stretch) | at most 0.5 mV | 0.30408 mV | ff_hot | extracted | met |
+| sensor_conversion_corners | at most 3 LSB | 2.4381 LSB | ff_hot 70 C | schematics, extracted comparator | met |
+| supply_current | at most 25 uA | 4.6171 uA | tt | schematics, extracted comparator | met |
+| comparator_delay | at most 4 ns | 2.1509 ns | ss_cold 70 C | extracted | met |
+| comparator_offset | at most 12 mV | 3.019 mV | tt | extracted, mismatch | met |
+| comparator_noise (stretch) | at most 0.5 mV | 0.30558 mV | ff_hot | extracted | met |
 | trim_range_low | at most 0.72 | 0.6583 | ff_hot | schematic | met |
 | trim_range_high | at least 1.38 | 1.4556 | ff_hot | schematic | met |
 | trim_step | at most 2 % | 1.2656 % | tt | schematic | met |
 | reference_startup | at most 20 us | 3.9815 us | ss_cold 1 us ramp | schematic | met |
-| model_agreement | at most 2 LSB | 0 LSB | tt | model against schematics, extracted comparator | met |
-| temperature_error | at most 2.5 C | 1.0962 C | ff_hot sample 7 | model | met |
-| temperature_error_body (stretch) | at most 1 C | 0.97822 C | ff_hot sample 7 | model | met |
+| model_agreement | at most 2 LSB | 1 LSB | ss_cold | model against schematics, extracted comparator | met |
+| temperature_error | at most 2.5 C | 1.1811 C | ss_cold sample 5 | model | met |
+| temperature_error_body (stretch) | at most 1 C | 1.0623 C | tt sample 7 | model | missed, printed only |
 | logic_bench | 0 | 0 | tt | RTL | met |
 | logic_bench_coverage | at least 1024 | 1024 | tt | RTL | met |
 | logic_reset | 0 | 0 | tt | RTL | met |
@@ -138,29 +138,34 @@ The rows of the project's own are these:
 | trim_range_low_margin | at most 0.6984 | 0.6583 | ff_hot | schematic | met |
 | trim_range_high_margin | at least 1.4214 | 1.4556 | ff_hot | schematic | met |
 | trim_monotonic | 0 | 0 | tt | schematic | met |
-| sensor_conversion_fast | at most 3 LSB | 2.2766 LSB | ff_hot 100 kS/s 0 C | schematics, extracted comparator | met |
-| testmode_conversion_fast | at most 3 LSB | 1.5 LSB | tt 100 kS/s 0.75 VREF | schematics, extracted comparator | met |
+| sensor_conversion_fast | at most 3 LSB | 2.4382 LSB | ff_hot 100 kS/s 70 C | schematics, extracted comparator | met |
+| testmode_conversion_fast | at most 3 LSB | 2.5 LSB | ff_hot 100 kS/s 0.75 VREF | schematics, extracted comparator | met |
 | power_down_current | at most 100 nA | 3.855 nA | tt 10 kS/s | schematics, extracted comparator | met |
 | power_down_current_corners | at most 500 nA | 319.98 nA | ff_hot 10 kS/s | schematics, extracted comparator | met |
 | wake_time | at most 20 us | 4.4214 us | ss_cold | schematic | met |
-| wake_conversion | at most 3 LSB | 1.8915 LSB | tt 10 kS/s | schematics, extracted comparator | met |
-| wake_conversion_fast | at most 3 LSB | 1.8916 LSB | tt 100 kS/s | schematics, extracted comparator | met |
+| wake_conversion | at most 3 LSB | 2.4378 LSB | ff_hot 10 kS/s | schematics, extracted comparator | met |
+| wake_conversion_fast | at most 3 LSB | 2.4387 LSB | ff_hot 100 kS/s | schematics, extracted comparator | met |
 | wake_dropped_frame | 0 | 0 | tt 10 kS/s | schematics, extracted comparator | met |
 | logic_leakage | at most 20 nA | 1.1384 nA | tt | routed netlist | met |
 | macro_power_down_current | at most 100 nA | 12.554 nA | tt | schematics, routed netlist as kit cells | met |
 | macro_power_down_current_corners | at most 500 nA | 339.64 nA | ff_hot | schematics, routed netlist as kit cells | met |
 | logic_power_down_hold | 0 | 0 | tt | RTL | met |
 | logic_routed_netlist | 0 | 0 | tt | routed netlist | met |
-| temperature_error_typical | at most 2.5 C | 0.83223 C | tt | model | met |
+| temperature_error_typical | at most 2.5 C | 0.94425 C | tt | model | met |
+| temperature_error_3sigma | at most 2.5 C, mean plus 3 sigma | 1.2441 C | ss_cold | model | met |
+| temperature_error_avg16 | at most 1 C | 0.65198 C | ss_cold sample 5 | model | met |
+| temperature_error_avg16_body | at most 0.6 C | 0.55637 C | tt sample 7 | model | met |
+| temperature_error_avg16_body_stretch (stretch) | at most 0.3 C | 0.55637 C | tt sample 7 | model | missed, printed only |
+| reading_noise_avg16 | at most 0.05 C | 0.042734 C | ff_hot sample 5 | model | met |
 | trim_step_mismatch | at most 2 % | 1.7465 % | tt sample 25 | schematic, mismatch | met |
 | trim_monotonic_mismatch | 0 | 0 | tt sample 1 | schematic, mismatch | met |
 | trim_range_low_margin_mismatch | at most 0.6984 | 0.66158 | tt sample 25 | schematic, mismatch | met |
 | trim_range_high_margin_mismatch | at least 1.4214 | 1.4521 | tt sample 11 | schematic, mismatch | met |
 | reference_startup_mismatch | at most 20 us | 4.1635 us | ss_cold 1 us ramp sample 15 | schematic, mismatch | met |
 | wake_time_mismatch | at most 20 us | 4.6428 us | ss_cold sample 15 | schematic, mismatch | met |
-| comparator_offset_cold | at most 12 mV | 4.2835 mV | tt | extracted, mismatch | met |
-| comparator_offset_hot | at most 12 mV | 4.3355 mV | tt | extracted, mismatch | met |
-| comparator_offset_drift (stretch) | within 0.358 mV | 0.40716 mV | tt | extracted, mismatch | missed, printed only |
+| comparator_offset_cold | at most 12 mV | 3.0205 mV | tt | extracted, mismatch | met |
+| comparator_offset_hot | at most 12 mV | 3.02 mV | tt | extracted, mismatch | met |
+| comparator_offset_drift (stretch) | within 0.358 mV | -0.24249 mV (mean less 3 sigma) | tt | extracted, mismatch | met |
 
 The modes' figures of the same run are summarised below. doc/datasheet.rst,
 sections 6 and 7, gives them in full.
@@ -182,9 +187,11 @@ sections 6 and 7, gives them in full.
 The trim range leaves 8.6% on trim_range_low and 5.5% on trim_range_high at
 every corner, and 8.1% and 5.2% over 30 mismatch samples. The reported frame
 after a wake samples 14.8 us after EN rises at 1.6 MHz, which covers the wake
-time at every corner. temperature_error_body, a stretch row that was missed
-before, is met at 0.978 C because the cascoded reference took the supply term
-from 0.16 C to under 0.004 C.
+time at every corner. The stretch rows temperature_error_body (1 C) and
+temperature_error_avg16_body_stretch (0.3 C) are missed and printed. The
+repaired model counts the trim's reading, the offset at mid-scale and its move
+with the supply, which the single-conversion model left out, and the
+datasheet's section 4 gives each contribution.
 
 The model (model/) gives VBE from a fit of its diode equation to DC runs of
 reference and pnp_sensor, with the trim table as the sum of the base units'
@@ -220,23 +227,36 @@ which settle against the conducting-state current, and under mismatch by
 reference_startup_mismatch and wake_time_mismatch.
 
 The comparator rows moved as follows when the drawn comparator replaced its
-schematic. The schematic figures are those of the clean-clone run of the
-schematic before the comparator was drawn, and the offsets at 0 C and 70 C are
-from `signoff sim signoff/sensor.toml comp_offset --corner tt -j 3` on the
-schematic. The wiring adds about 13 fF to X and Y and 14 fF to LA and LB, which
-lowers the preamplifier gain and slows the latch, and design note 5.6 gives the
-trade-off of a smaller CX and CY.
+schematic, and when CX and CY were drawn at 15 fF in place of 25 fF. The
+schematic figures are those of the clean-clone run of the schematic before
+the comparator was drawn, and the offsets at 0 C and 70 C are from `signoff
+sim signoff/sensor.toml comp_offset --corner tt -j 3` on the schematic. The
+first extracted column is the first clean-clone run of the drawn comparator,
+on the uncascoded reference, and the second is the run above. The wiring adds
+about 13 fF to X and Y and 14 fF to LA and LB, which lowers the preamplifier
+gain and slows the latch. Design note 5.7 gives why CX and CY were made
+smaller, and note 5.6 the earlier trade-off.
 
-| Row | Schematic | Extracted |
-|---|---|---|
-| comparator_delay | 0.50171 ns | 1.4961 ns |
-| comparator_offset | 2.7394 mV | 4.304 mV |
-| comparator_noise | 0.35422 mV | 0.30409 mV |
-| comparator_offset_cold, comparator_offset_hot | 2.7287 mV, 2.7577 mV | 4.2837 mV, 4.3359 mV |
-| comparator_offset_drift, 3 sigma about the mean | -0.338 mV (mean less 3 sigma) | 0.40969 mV (mean plus 3 sigma) |
-| sensor_conversion_corners | 1.8062 LSB | 2.1482 LSB |
-| sensor_conversion_typical | 1.5976 LSB | 1.5781 LSB |
-| supply_current | 4.4883 uA | 4.5113 uA |
+| Row | Schematic, 25 fF | Extracted, 25 fF | Extracted, 15 fF |
+|---|---|---|---|
+| comparator_delay | 0.50171 ns | 1.4961 ns | 2.1509 ns |
+| comparator_offset | 2.7394 mV | 4.304 mV | 3.019 mV |
+| comparator_noise | 0.35422 mV | 0.30409 mV | 0.30558 mV |
+| comparator_offset_cold, comparator_offset_hot | 2.7287 mV, 2.7577 mV | 4.2837 mV, 4.3359 mV | 3.0205 mV, 3.02 mV |
+| comparator_offset_drift, 3 sigma about the mean | -0.338 mV (mean less 3 sigma) | 0.40969 mV (mean plus 3 sigma) | -0.24249 mV (mean less 3 sigma) |
+| sensor_conversion_corners | 1.8062 LSB | 2.1482 LSB | 2.4381 LSB |
+| sensor_conversion_typical | 1.5976 LSB | 1.5781 LSB | 1.8919 LSB |
+| supply_current | 4.4883 uA | 4.5113 uA | 4.6171 uA |
+
+The conversion rows count the converter's systematic offset, which the smaller
+CX and CY moved from -1.648 to -1.802 mV at tt and 30 C (model_trim's typical
+run before the change, `signoff sim signoff/sensor.toml model_trim --corner tt
+--samples 0 -j 1`, and model_vbe in the run above, which gives -1.86 to
+-2.09 mV at ff_hot). Codes at ff_hot moved by one, so
+sensor_conversion_corners and testmode_conversion read 2.44 and 2.5 LSB there
+(2.28 and 1.5 LSB in the sign-off run at cbc3680). The trim removes that
+offset, and the mismatch offset, whose move with the supply the trim cannot
+follow, fell by 30%.
 
 Seven planted faults, each a patch applied to a copy, turned a passing item
 into a failing one in that run: trim_legs_swapped (trim_step),
@@ -251,39 +271,46 @@ startup_switch_inverted puts the series switch of the reference's start-up
 leg on the inverted enable, so the leg is open while EN is high and the
 reference never wakes. clock_gate_always_on ties the enable of the SAR
 control's clock gate high in the RTL and in the committed routed netlist, so
-every register is clocked with EN low. pytest passed 232 cases with 1
-expected failure (the trim slope case of design note 9.2 for a part 9 LSB
-low).
+every register is clocked with EN low. pytest passed 319 cases with 6
+expected failures, each a listed miss with its reason: the trim slope case of
+design note 9.2 for a part 9 LSB low, four trim cases whose tolerances are
+finer than a SUM of 64 frames reads (about 1/128 LSB), which exact cases on
+the sums hold instead, and one frame at the force pad inside a sensor
+reading, which moves a mean of 64 frames by about 3 LSB and is not caught
+(datasheet section 8).
 
-That `.ci/run` took 17 min 4 s of wall time on a machine of 8 cores and
-117 min 51 s of user and 2 min 3 s of system CPU time, against 199 min 40 s
-and 2 min 6 s on a clean clone of 8887d01 before the changes of design notes
-14.4 to 14.10. A machine of two cores therefore needs about an hour. The
+That `.ci/run` took 18 min 36 s of wall time on a machine of 8 cores and
+129 min 27 s of user and 2 min 21 s of system CPU time, against 117 min 51 s
+and 2 min 3 s at cbc3680 before the model's repairs and 199 min 40 s and
+2 min 6 s on a clean clone of 8887d01 before the changes of design notes
+14.4 to 14.10. A machine of two cores therefore needs about 66 minutes. The
 plan's budget for today's rows is 100 minutes, which the run misses by
-20 minutes (design note 14.11, signoff/pending). The minutes of each bench,
+32 minutes (design note 14.11, signoff/pending). The minutes of each bench,
 summed over the run folders of its `signoff run signoff/sensor.toml` by
 scripts/bench_minutes.py, which `.ci/run` prints, are given below. Each is a
 run's wall time from its command line to its log's last write, which is close
 to its CPU time while no more runs go side by side than there are cores. The
-spec check took 841 s of wall time, the planted faults 88 s and `make
-convert` 75 s.
+spec check took 928 s of wall time, the planted faults 90 s and `make
+convert` 73 s. model_trim grew by 9.9 minutes with the model's repairs: each
+run now makes six offset searches where it made three, and DAC weights and
+noise at two temperatures.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| model_trim | 31 | 31.0 |
-| adc_testmode | 15 | 19.1 |
-| sensor_convert | 13 | 15.6 |
+| model_trim | 31 | 40.9 |
+| adc_testmode | 15 | 19.6 |
+| sensor_convert | 13 | 17.0 |
 | model_vbe | 3 | 9.0 |
-| wake_convert | 6 | 8.5 |
-| trim_range | 33 | 6.4 |
-| comp_offset | 30 | 5.2 |
-| ref_startup | 36 | 4.9 |
-| wake | 33 | 4.8 |
-| macro_power_down | 3 | 4.0 |
-| sar_flow | 1 | 2.0 |
-| supply_shift, ref_loop, sar_sim, comp_delay, comp_noise, sar_reset | 16 | 1.0 |
-| planted faults (their rows' benches) | 15 | 7.7 |
-| total | 235 | 119.0 |
+| wake_convert | 6 | 8.1 |
+| trim_range | 33 | 6.0 |
+| comp_offset | 30 | 5.5 |
+| wake | 33 | 4.9 |
+| ref_startup | 36 | 4.6 |
+| macro_power_down | 3 | 3.8 |
+| sar_flow | 1 | 2.2 |
+| supply_shift, ref_loop, sar_sim, comp_delay, comp_noise, sar_reset | 16 | 1.2 |
+| planted faults (their rows' benches) | 15 | 8.3 |
+| total | 235 | 131.1 |
 
 The crossings of process, supply and passives that the specification's ranges
 allow (slow and cold, fast and hot at 1.7 V, each process with the other
@@ -319,7 +346,7 @@ The commands are:
 | `make layout-png` | Renders doc/comparator_layout.png from that GDS |
 | `make flow` | Takes the SAR control through the stock OpenROAD flow into build/flow and prints its slacks, routing violations, leakage and power with EN low and converting |
 | `make routed-netlist` | Runs the flow and copies its routed netlist into flow/sar_control_routed.v, which is committed for the power-down bench and which sar_flow compares with its own build |
-| `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V (9 min 22 s at 260a607 on the present circuits); TRIM_CORNERS names more corners. The procedure reads each word as a SUM of 64 frames. Each frame on the transistors took about 35 s to simulate in that run, so a SUM of 64 simulated frames is out of reach. The transistors are noiseless, so from its second reported frame a settled reading repeats its code. Each reading therefore converts three reported frames, fails if the second and third codes differ, and writes the sums that the SAR control's accumulator would give, the first code plus 63 times the second and then 64 times the second |
+| `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V (11 min 0 s at 3a491a8 on the present circuits, in a working copy); TRIM_CORNERS names more corners. The procedure reads each word as a SUM of 64 frames. Each frame on the transistors took about 35 s to simulate in that run, so a SUM of 64 simulated frames is out of reach. The transistors are noiseless, so from its second reported frame a settled reading repeats its code. Each reading therefore converts three reported frames, fails if the second and third codes differ, and writes the sums that the SAR control's accumulator would give, the first code plus 63 times the second and then 64 times the second |
 | `make trim-model` | Runs the trim procedure on the model at tt and prints the offset, raw code, computed and applied word and the residual |
 | `make trim-mode-change` | Converts two frames with TM falling 1 us after sample falls, to show the first done after a change |
 | `make trim-map` | Remakes the map of the typical part, trim/vbe_map.csv, and the test curve beside it |
@@ -335,18 +362,15 @@ convert` fails or prints no temperature_c line.
 ## 6 Open items
 
 signoff/pending, which CI prints, holds one row of the project's own: the
-CPU time of `.ci/run`, 120 minutes against the plan's 100 for today's rows,
-after the attempts of design notes 14.4 to 14.9. Every row of the
-specification is built and met. The stretch row comparator_offset_drift is
-missed and printed, and gates nothing. The model is still the
-single-conversion model: it takes VREF as exact and equal at trim and in use
-and the DAC as ideal and gives no accuracy for the averaged readout
-(findings R15 and R16 of the review are not built yet). The trim procedure
-reads each word as a SUM of 64 frames, but the model's tester still gives
-single conversions, so model_trim and `make trim-model` stop until it gives
-sums. Their figures above come from the earlier reading of 16 conversions a
-word. Only the comparator is drawn. Antenna and density rules, the sf and fs
-crossings, mismatch at the crossings and the whole-circuit benches at the
-crossings on the present circuits were not run. The datasheet's last section lists these items. The
+CPU time of `.ci/run`, 120 minutes against the plan's 100 for the rows before
+the model's repairs (132 minutes with them), after the attempts of design
+notes 14.4 to 14.9. Every row of the specification is built and met. The
+stretch rows temperature_error_body and temperature_error_avg16_body_stretch
+are missed and printed, and gate nothing. The model does not follow the
+converter offset's move between nearby codes, up to 0.1 mV (design note 8.8),
+and a frame at the force pad inside a trim reading is not caught. Only the
+comparator is drawn. Antenna and density rules, the sf and fs crossings,
+mismatch at the crossings and the whole-circuit benches at the crossings on
+the present circuits were not run. The datasheet's last section lists these items. The
 design notes are in doc/design_notes.rst and the review findings with the
 runs that cover them in doc/design_review.rst.
