@@ -7,7 +7,7 @@ import sys
 
 from trim.codefile import read_sums
 from trim.codemap import load_map
-from trim.procedure import DEFAULT_WORD, FRAMES, MID_CODE, TrimError, run_trim
+from trim.procedure import DEFAULT_WORD, FRAMES, MID_CODE, SUMS, TrimError, run_trim
 
 from . import blocks, readout
 from .bench import figure, main, timed
@@ -79,7 +79,7 @@ def body(setting):
     except TrimError as error:
         print(f"trim rejected the part: {error}", file=sys.stderr, flush=True)
         result = None
-        reading = read_sums(tester.read(1, DEFAULT_WORD, FRAMES, 2))
+        reading = read_sums(tester.read(1, DEFAULT_WORD, FRAMES, SUMS))
         word, offset_lsb = DEFAULT_WORD, reading.sums[1] / FRAMES + 0.5 - MID_CODE
 
     bound = readout.trim_bound_lsb(tester_converter, testmode,

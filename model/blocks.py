@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from . import sensor, spice
-from .converter import Noise
+from .converter import BITS, CODES, Noise, trial_levels
 
 SENSOR_TEMPS = (0, 70, 10)
 SENSOR_WORDS = (0, sensor.DEFAULT_WORD, sensor.WORDS - 1)
@@ -241,10 +241,10 @@ def offset_points(setting, plan, dac):
     plus VREF (code/1024 - trial level).
     """
     shifts = search_offsets(setting, plan)
+    trials = trial_levels(dac.weights)
     points = []
     for item, vshift in zip(plan, shifts):
-        trial = sum(weight for bit, weight in enumerate(dac.weights) if int(item.code) >> bit & 1)
-        referred = vshift + setting.vref * (item.code / DAC_UNITS - trial)
+        referred = vshift + setting.vref * (item.code / CODES - trials[int(item.code)])
         points.append(OffsetPoint(supply=item.supply, temp_c=item.temp_c, code=int(item.code),
                                   vshift=vshift, offset=referred * dac.attenuation))
     return points
@@ -253,10 +253,6 @@ def offset_points(setting, plan, dac):
 # ==============================================================================
 # DAC bit weights
 # ==============================================================================
-
-DAC_BITS = 10
-DAC_UNITS = 1024
-
 
 @dataclasses.dataclass(frozen=True)
 class DacRun:
@@ -272,9 +268,9 @@ def dac_weights_from_steps(steps):
     closes the sum; its own mismatch moves k by about 2 ppm.
     """
     steps = tuple(float(step) for step in steps)
-    if len(steps) != DAC_BITS or min(steps) <= 0:
+    if len(steps) != BITS or min(steps) <= 0:
         raise spice.SimulationError(f"dac_weights: steps {steps} are no bit weights")
-    attenuation = sum(steps) / (1 - 1 / DAC_UNITS)
+    attenuation = sum(steps) / (1 - 1 / CODES)
     return DacRun(steps=steps, attenuation=attenuation,
                   weights=tuple(step / attenuation for step in steps))
 
@@ -282,7 +278,7 @@ def dac_weights_from_steps(steps):
 def dac_weights(setting):
     """Bit weights and k from small-signal runs of DAC and comparator."""
     values = dict(spice.standard_values(setting), VDD=f"{setting.vdd:g}")
-    names = [f"dac_step[{bit}]" for bit in range(DAC_BITS)]
+    names = [f"dac_step[{bit}]" for bit in range(BITS)]
     figures = spice.run(setting, "dac_weights", spice.render("dac_weights.sp", values),
                         expect=names)
     run = dac_weights_from_steps([figures[name] for name in names])

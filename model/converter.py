@@ -74,6 +74,14 @@ class Noise:
             temp_c - np.asarray(self.temps_c)[index])
 
 
+def trial_levels(weights):
+    """Trial level of every code, in parts of VREF: the sum of its bits' weights."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (BITS,) or np.any(weights <= 0):
+        raise ValueError(f"need {BITS} positive bit weights, not {weights}")
+    return CODE_BITS @ weights
+
+
 def transition_levels(weights):
     """Input level, in parts of VREF, at which the code first reaches each of 1..1023.
 
@@ -82,10 +90,7 @@ def transition_levels(weights):
     weights. The search is monotonic in the level, so the code reaches c at the
     lowest trial level of c and every code above it.
     """
-    weights = np.asarray(weights, dtype=float)
-    if weights.shape != (BITS,) or np.any(weights <= 0):
-        raise ValueError(f"need {BITS} positive bit weights, not {weights}")
-    trials = CODE_BITS @ weights
+    trials = trial_levels(weights)
     return np.minimum.accumulate(trials[::-1])[::-1][1:]
 
 

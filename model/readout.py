@@ -8,6 +8,8 @@ import math
 import numpy as np
 from scipy import optimize
 
+from trim.procedure import FRAMES as TRIM_FRAMES
+
 from .converter import IDEAL_WEIGHTS, T_SOAK_C, Converter
 from .sensor import WORDS, Sensor
 
@@ -16,8 +18,6 @@ BODY_RANGE = (30.0, 45.0)
 STEP_C = 0.05
 TESTER_SUPPLY = 1.8
 NOISE_SIGMAS = 3
-TRIM_FRAMES = 64
-MID_CODE = 512
 
 # a VREF ratio error of 0.1% between use and trim
 VREF_STEP = 1e-3
@@ -108,9 +108,9 @@ class Readout:
         values = np.array([self.code_map.value_at(float(temp)) for temp in temps])
         return np.abs(np.gradient(values, temps))
 
-    def values(self, supply, temps, frames, converter=None):
+    def values(self, supply, temps, frames):
         """Code, or mean code under the noise, plus half an LSB, less the trim's offset."""
-        converter = self.converters[supply] if converter is None else converter
+        converter = self.converters[supply]
         vbe = self.vbe(supply, temps)
         codes = converter.code(vbe, temps) if frames == 1 else converter.mean_code(vbe, temps)
         return codes + 0.5 - self.offset_lsb
@@ -120,19 +120,23 @@ class Readout:
         converter = self.converters[supply]
         return converter.input_noise(temps) / converter.vlsb / math.sqrt(frames)
 
+    def code_spread_lsb(self, supply, temps, frames):
+        """rms of a mean of frames codes under the noise, LSB, quantizer's share included."""
+        variance = self.converters[supply].moments(self.vbe(supply, temps), temps)[1]
+        return np.sqrt(variance / frames)
+
     def spread_lsb(self, supply, temps, frames):
         """rms of one reading, LSB: the comparator's noise for one code, and for
         a mean the code's whole spread under that noise, over frames."""
         if frames == 1:
             return self.noise_lsb(supply, temps, 1)
-        return np.sqrt(self.converters[supply].moments(self.vbe(supply, temps), temps)[1] / frames)
+        return self.code_spread_lsb(supply, temps, frames)
 
     def resolution(self, low, high, frames):
         """Largest rms of one reading, degC, the code's spread under the noise over frames."""
         temps = temperature_grid(low, high)
-        return max(float(np.max(np.sqrt(converter.moments(self.vbe(supply, temps), temps)[1]
-                                         / frames) / self.slope(temps)))
-                   for supply, converter in self.converters.items())
+        return max(float(np.max(self.code_spread_lsb(supply, temps, frames) / self.slope(temps)))
+                   for supply in self.converters)
 
     def write_curve(self, path, low, high, frames=(1, 16)):
         """Readout error against temperature at every supply and length, as CSV."""
