@@ -6,30 +6,47 @@ model bit weights and top-plate attenuation of the DAC
 .include @HEADER@
 .include @NETLIST@
 
-.param rpin = 1k
+.param rpin    = 100
+.param rlogic  = 1k
+.param rsource = 1k
 
 * ==============================================================================
 * Supplies, pins and bits
 * ==============================================================================
 * The DAC holds its code with sample low. VREF carries the small signal, so
 * every bit at 1 couples it onto the top plate through its own capacitors.
+* vin comes through the force pad's 1 kOhm, and sample and the bits through
+* the logic's output drive.
 
 vsupply vdd 0 {vdd}
 vref_src vref_in 0 dc {vref} ac 1
-rref vref_in vref 100
-vin vin 0 0
-vsample sample 0 0
+rref vref_in vref {rpin}
+vin_src vin_in 0 0
+rin vin_in vin {rsource}
+vsample sample_in 0 0
+rsample sample_in sample {rlogic}
 
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
-vd6 d6 0 0
-vd7 d7 0 0
-vd8 d8 0 0
-vd9 d9 0 0
+vd0 d0_src 0 0
+vd1 d1_src 0 0
+vd2 d2_src 0 0
+vd3 d3_src 0 0
+vd4 d4_src 0 0
+vd5 d5_src 0 0
+vd6 d6_src 0 0
+vd7 d7_src 0 0
+vd8 d8_src 0 0
+vd9 d9_src 0 0
+
+rd0 d0_src d0 {rlogic}
+rd1 d1_src d1 {rlogic}
+rd2 d2_src d2 {rlogic}
+rd3 d3_src d3 {rlogic}
+rd4 d4_src d4 {rlogic}
+rd5 d5_src d5 {rlogic}
+rd6 d6_src d6 {rlogic}
+rd7 d7_src d7 {rlogic}
+rd8 d8_src d8 {rlogic}
+rd9 d9_src d9 {rlogic}
 
 * ==============================================================================
 * DAC and comparator
