@@ -30,22 +30,26 @@ build/netlists/pnp_sensor.spice: scripts/gen_pnp_sensor.py scripts/spice_lines.p
 	$(PYTHON) $< $@
 
 # ==============================================================================
-# Comparator layout
+# Layout
 # ==============================================================================
+# One script a drawn cell writes its GDS and LEF abstract. The pictures in
+# doc/ are committed, the GDS and LEF never are.
 
-LAYOUT_GDS := build/layout/comparator.gds
-LAYER_PROPS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/sky130.py layout/render.py,$(wildcard layout/*.py))))
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LAYER_PROPS   = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/comparator.py
+build/layout/%.gds: layout/%.py layout/sky130.py
 	mkdir -p $(@D)
-	$(PYTHON) $< $@
+	$(PYTHON) $< $@ build/layout/$*.lef
 
-# The picture in doc/ is committed, the GDS never is.
 layout-png: $(LAYOUT_GDS) layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$(LAYOUT_GDS) \
-	  -rd png=doc/comparator_layout.png -rd lyp=$(LAYER_PROPS)
+	for cell in $(LAYOUT_CELLS); do \
+	  klayout -zz -r layout/render.py -rd gds=build/layout/$$cell.gds \
+	    -rd png=doc/$${cell}_layout.png -rd lyp=$(LAYER_PROPS) || exit 1; \
+	done
 
 # ==============================================================================
 # Main job and checks

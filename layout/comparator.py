@@ -10,56 +10,14 @@
 
 import sys
 
-import klayout.db as db
+from sky130 import PAD, SD, STRIP, VIA_M, Canvas, column, nm
 
-# ==============================================================================
-# Layers and rules
-# ==============================================================================
-
-LAYERS = {
-    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
-    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
-    "via1":  (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
-    "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44), "nsdm":  (93, 44),
-    "psdm":  (94, 20), "npc":   (95, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
-SD     = 0.29    # source/drain length, gate to diffusion end
-PAD    = 0.40    # gate contact centre beyond the diffusion
 PITCH  = 0.42    # met2 track pitch
-STRIP  = 0.26    # met1 strip and stub width
 TRACK  = 0.26    # met2 track height
-VIA_M  = 0.16    # via1 centre to the end of either metal
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("comparator")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(
-        db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, nm(x), nm(y)))
-
-
-def column(low, high, size, pitch):
-    """Centres of as many cuts of a size as fit from low to high at a pitch."""
-    count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
-    start = (low + high) / 2 - (count - 1) * pitch / 2
-    return [start + k * pitch for k in range(count)]
+canvas = Canvas("comparator")
+box, square, label, via1, via_up = (canvas.box, canvas.square, canvas.label,
+                                    canvas.via1, canvas.via_up)
 
 
 # ==============================================================================
@@ -68,10 +26,6 @@ def column(low, high, size, pitch):
 
 tracks = {}        # (net, y) -> x of its vias
 rail_levels = {}   # (net, y) -> [tap kind, x1, x2]
-
-
-def via1(x, y):
-    square("via1", x, y, 0.15)
 
 
 def stub(net, x, y_from, y_to):
@@ -89,16 +43,6 @@ def stub(net, x, y_from, y_to):
     tracks.setdefault((net, y_to), set()).add(x)
 
 
-def via_up(x, y, to):
-    """Stack from met2 at (x, y) up to met3 or met4."""
-    box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-    square("via2", x, y, 0.2)
-    box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    if to == "met4":
-        square("via3", x, y, 0.2)
-        box("met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-
 # ==============================================================================
 # Devices
 # ==============================================================================
@@ -110,43 +54,11 @@ def mos(kind, x0, edge, up, w, l, gates, diffs, sd_track, gate_track):
     the gates are contacted above the diffusion. sd_track and gate_track map a
     net to the y of its track or rail.
     """
-    sign = 1 if up else -1
-
-    def y(local):
-        return edge + sign * local
-
-    def local_box(layer, x1, y1, x2, y2):
-        box(layer, x1, y(y1), x2, y(y2))
-
-    length = len(gates) * l + (len(gates) + 1) * SD
-    local_box("diff", x0, 0, x0 + length, w)
-
-    # source and drain contacts
-    licons = column(0.06, w - 0.06, 0.17, 0.34)
-    li_low, li_high = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
-    mcons = column(li_low, li_high, 0.17, 0.36)
-    for k, net in enumerate(diffs):
-        xs = x0 + SD / 2 + k * (l + SD)
-        for yc in licons:
-            local_box("licon", xs - 0.085, yc - 0.085, xs + 0.085, yc + 0.085)
-        local_box("li", xs - 0.085, li_low, xs + 0.085, li_high)
-        for yc in mcons:
-            local_box("mcon", xs - 0.085, yc - 0.085, xs + 0.085, yc + 0.085)
-        strip_top = mcons[-1] + 0.085 + 0.06
-        local_box("met1", xs - STRIP / 2, mcons[0] - 0.145, xs + STRIP / 2, strip_top)
-        stub(net, xs, y(strip_top), sd_track[net])
-
-    # gates with their contacts
-    for k, net in enumerate(gates):
-        xg = x0 + SD + k * (l + SD) + l / 2
-        half = max(l / 2, 0.165)
-        local_box("poly", xg - l / 2, -0.13, xg + l / 2, w + PAD)
-        local_box("poly", xg - half, w + PAD - 0.135, xg + half, w + PAD + 0.135)
-        local_box("licon", xg - 0.085, w + PAD - 0.085, xg + 0.085, w + PAD + 0.085)
-        local_box("npc", xg - 0.185, w + PAD - 0.185, xg + 0.185, w + PAD + 0.185)
-        local_box("li", xg - 0.085, w + PAD - 0.165, xg + 0.085, w + PAD + 0.165)
-        local_box("mcon", xg - 0.085, w + PAD - 0.085, xg + 0.085, w + PAD + 0.085)
-        stub(net, xg, y(w + PAD - 0.145), gate_track[net])
+    length, strips, heads = canvas.fingers(x0, edge, up, w, l, gates, diffs)
+    for net, x, y_end in strips:
+        stub(net, x, y_end, sd_track[net])
+    for net, x, y_end in heads:
+        stub(net, x, y_end, gate_track[net])
     return length
 
 
@@ -156,20 +68,7 @@ def device(kind, xc, edge, up, w, l, left, gate, right, sd_track, gate_track):
         sd_track, gate_track)
 
 
-def tap_strip(kind, x1, x2, yc):
-    """Substrate or well tap under a met2 rail."""
-    box("tap", x1, yc - 0.205, x2, yc + 0.205)
-    box("psdm" if kind == "p" else "nsdm", x1 - 0.125, yc - 0.33, x2 + 0.125, yc + 0.33)
-    licons = column(x1 + 0.06, x2 - 0.06, 0.17, 0.34)
-    for xc in licons:
-        square("licon", xc, yc, 0.17)
-    li1, li2 = licons[0] - 0.165, licons[-1] + 0.165
-    box("li", li1, yc - 0.085, li2, yc + 0.085)
-    for xc in column(li1, li2, 0.17, 0.36):
-        square("mcon", xc, yc, 0.17)
-    box("met1", li1 - 0.06, yc - 0.145, li2 + 0.06, yc + 0.145)
-    for xc in column(li1 + 0.025, li2 - 0.025, 0.15, 0.32):
-        via1(xc, yc)
+tap_strip = canvas.tap_strip
 
 
 # ==============================================================================
@@ -403,12 +302,8 @@ box("nwell", -well_side, well_bottom, well_side, well_top)
 # at least 1.34 um from any capm (Magic's capm.11), then on met2 of its net.
 
 def mim(x1, y1, x2, y2, rail_y, rail_xs):
-    box("capm", x1, y1, x2, y2)
-    box("met3", x1 - 0.14, min(y1 - 0.14, rail_y - 0.165), x2 + 0.14, y2 + 0.14)
-    box("met4", x1, y1, x2, y2)
-    for xc in column(x1 + 0.14, x2 - 0.14, 0.2, 0.4):
-        for yc in column(y1 + 0.14, y2 - 0.14, 0.2, 0.4):
-            square("via3", xc, yc, 0.2)
+    canvas.mim(x1, y1, x2, y2)
+    box("met3", x1 - 0.14, rail_y - 0.165, x2 + 0.14, y1)
     for xc in rail_xs:
         square("via2", xc, rail_y, 0.2)
 
@@ -450,4 +345,4 @@ for net in ["vdd", "vss", "clk", "clk1", "inp", "inn", "out"]:
     levels = levels_of(net)
     label("met1", net, x, (levels[0] + levels[-1]) / 2)
 
-layout.write(sys.argv[1])
+canvas.write(*sys.argv[1:3])
