@@ -168,8 +168,17 @@ gate_q2 = {"inn": edge_q2 + QUAD_W + PAD + 0.1,
 rail_q2 = gate_q2["inp"] + 0.55
 gate_q2["vss"] = rail_q2
 
-add_rail("n", quad_x0 - 0.3, -quad_x0 + 0.3, rail_q1, "vss")
-add_rail("n", quad_x0 - 0.3, -quad_x0 + 0.3, rail_q2, "vss")
+# p-tap ring: the rails below and above the quad and a tap column at each end
+# of its rows. The ring reaches vss through its own two rails only, apart from
+# the tail row's rail, where the clock inverter and the reset switch return
+# their edge current.
+RING_X = -quad_x0 + 0.27 + 0.205    # column centre, diffusion to tap spacing
+add_rail("n", -RING_X - 0.205, RING_X + 0.205, rail_q1, "vss")
+add_rail("n", -RING_X - 0.205, RING_X + 0.205, rail_q2, "vss")
+for side in (-1, 1):
+    canvas.tap_column("p", side * RING_X, rail_q1 + 0.45, rail_q2 - 0.45)
+    box("tap", side * RING_X - 0.205, rail_q1, side * RING_X + 0.205, rail_q2)
+    box("met1", side * RING_X - 0.145, rail_q1, side * RING_X + 0.145, rail_q2)
 mos("n", quad_x0, edge_q1, False, QUAD_W, QUAD_L,
     ["vss", "inp", "inn", "inn", "inp", "vss"],
     ["x", "x", "s", "y", "s", "x", "x"],
@@ -180,7 +189,8 @@ mos("n", quad_x0, edge_q2, True, QUAD_W, QUAD_L,
     {"x": middle["x2"], "y": middle["y2"], "s": middle["s"]}, gate_q2)
 for edge in (edge_q1 - QUAD_W, edge_q2):
     box("nsdm", quad_x0 - 0.125, edge - 0.125, -quad_x0 + 0.125, edge + QUAD_W + 0.125)
-y = rail_q2 - 0.3
+# the tail row's rail lies 0.75 um above the ring's
+y = rail_q2 + 0.45
 
 # ==============================================================================
 # Tail, latch, buffers and SR latch
@@ -193,6 +203,8 @@ tail = [(0.0,  2.0,  0.15, "s",   "clk",  "a"),      # MN3, a few hundred Ohm ag
         (1.2,  1.0,  0.15, "a",   "clkb", "vss"),    # MN4, empties CT in the low phase
         (-1.2, 0.42, 0.15, "vss", "clk",  "clkb")]   # MNCK, drives only MN4
 y, _ = row("n", y, True, tail, ["s", "a", "clkb"], ["clk", "clkb"], "vss")
+tail_psdm = max(abs(x) for x, *rest in tail) + 0.6 + 0.125
+box("psdm", -tail_psdm, rail_q2, tail_psdm, rail_q2 + 0.75)    # one implant over both rails
 
 # latch NMOS: MN7 MN5 MN9 MN6 MN8
 latch_n = [(-2.2, 1.0, 0.15, "la", "lb",   "p"),     # MN7, small load on la
@@ -201,7 +213,7 @@ latch_n = [(-2.2, 1.0, 0.15, "la", "lb",   "p"),     # MN7, small load on la
            (1.1,  2.0, 0.15, "t",  "y",    "q"),
            (2.2,  1.0, 0.15, "q",  "la",   "lb")]
 y, _ = row("n", y, True, latch_n, [("p", "q"), "t", ("la", "lb")],
-           [("x", "y"), "clk1", "shield", "la", "lb", "shield"], "vss")
+           [("x", "y"), "shield", "clk1", "shield", "la", "lb", "shield"], "vss")
 
 # latch PMOS, resets and precharge: MPCK MP1 MP5 MP3 MP7 | MP8 MP4 MP6 MP2 MPCK.
 # The clock inverter's PMOS is split in two halves at the ends, so that its
@@ -215,7 +227,7 @@ latch_p += mirror(latch_p)
 well_bottom = y - 0.1
 # lb lies nearer the rail above here and la in the NMOS row, which evens out
 # their coupling to vdd
-y, _ = row("p", y, True, latch_p, [("la", "lb"), ("p", "q"), ("x", "y"), "clkb"],
+y, _ = row("p", y, True, latch_p, [("la", "lb"), ("p", "q"), ("x", "y"), "shield", "clkb"],
            ["clk1", "clk", "shield", "lb", "la", "shield"], "vdd")
 
 # buffer PMOS and NAND PMOS; the NMOS row above shares their gate channel

@@ -183,6 +183,19 @@ class Canvas:
         for xc in column(li1 + 0.025, li2 - 0.025, 0.15, 0.32):
             self.via1(xc, yc)
 
+    def tap_column(self, kind, xc, y1, y2):
+        """Vertical substrate (p) or well (n) tap with its met1, no via."""
+        self.box("tap", xc - 0.205, y1, xc + 0.205, y2)
+        self.box("psdm" if kind == "p" else "nsdm", xc - 0.33, y1 - 0.125, xc + 0.33, y2 + 0.125)
+        licons = column(y1 + 0.06, y2 - 0.06, 0.17, 0.34)
+        for yc in licons:
+            self.square("licon", xc, yc, 0.17)
+        li1, li2 = licons[0] - 0.165, licons[-1] + 0.165
+        self.box("li", xc - 0.085, li1, xc + 0.085, li2)
+        for yc in column(li1, li2, 0.17, 0.36):
+            self.square("mcon", xc, yc, 0.17)
+        self.box("met1", xc - 0.145, li1 - 0.06, xc + 0.145, li2 + 0.06)
+
     def mim(self, x1, y1, x2, y2):
         """MIM capacitor: capm with the met4 top plate and its via3 array over
         a met3 bottom plate 0.14 um larger; the bottom plate's wiring is the
