@@ -211,7 +211,7 @@ class Canvas:
     # MOS fingers
     # ==========================================================================
 
-    def fingers(self, x0, edge, up, w, l, gates, diffs):
+    def fingers(self, x0, edge, up, w, l, gates, diffs, sd=SD):
         """A row of fingers that share diffusion, left diffusion end at x0.
 
         edge is the diffusion edge on the source/drain side, and up says that
@@ -219,7 +219,8 @@ class Canvas:
         and contacts up to met1; returns the length, the source/drain strips
         as (net, x, y of the strip's outer end) and the gate heads as (net,
         x, y of the head's outer met1 end). Implants and wells are the
-        caller's.
+        caller's. A larger sd spaces short gates far enough for their
+        heads.
         """
         sign = 1 if up else -1
 
@@ -229,7 +230,7 @@ class Canvas:
         def local_box(layer, x1, y1, x2, y2):
             self.box(layer, x1, y(y1), x2, y(y2))
 
-        length = len(gates) * l + (len(gates) + 1) * SD
+        length = len(gates) * l + (len(gates) + 1) * sd
         local_box("diff", x0, 0, x0 + length, w)
 
         strips = []
@@ -237,7 +238,7 @@ class Canvas:
         li_low, li_high = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
         mcons = column(li_low, li_high, 0.17, 0.36)
         for k, net in enumerate(diffs):
-            xs = x0 + SD / 2 + k * (l + SD)
+            xs = x0 + sd / 2 + k * (l + sd)
             for yc in licons:
                 local_box("licon", xs - 0.085, yc - 0.085, xs + 0.085, yc + 0.085)
             local_box("li", xs - 0.085, li_low, xs + 0.085, li_high)
@@ -249,7 +250,7 @@ class Canvas:
 
         heads = []
         for k, net in enumerate(gates):
-            xg = x0 + SD + k * (l + SD) + l / 2
+            xg = x0 + sd + k * (l + sd) + l / 2
             half = max(l / 2, 0.165)
             local_box("poly", xg - l / 2, -0.13, xg + l / 2, w + PAD)
             local_box("poly", xg - half, w + PAD - 0.135, xg + half, w + PAD + 0.135)

@@ -52,7 +52,6 @@ xncb  clk_s en    clk_t vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0
 xncc  clk_t trial vss   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; static inputs at the bottom
 xpco  clk_gated clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; drives about 10 fF of comparator gates in 0.2 ns
 xnco  clk_gated clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cclk_wire clk_gated vss 5f                                                                          ; estimated wire load
 
 * ==============================================================================
 * clk1 path
@@ -66,5 +65,4 @@ xn1b  clk1_s en    clk1_t vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as
 xn1c  clk1_t trial vss    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xp1o  clk1_gated clk1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn1o  clk1_gated clk1_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cclk1_wire clk1_gated vss 5f                                                                        ; estimated wire load
 .ends clock_gate
