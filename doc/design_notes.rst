@@ -268,6 +268,19 @@ comp_offset -j 7` gave 2.15 ns of delay, an offset sigma of 3.02 mV, a drift
 of 0.242 mV (3 sigma), which meets its stretch row, and 0.306 mV of noise.
 Note 5.6's trade-off weighed delay against the drift alone.
 
+5.8 The input quad shared its substrate tie with the clock edges
+----------------------------------------------------------------
+The quad's nearest tie was 1.27 um from its second row and shared with the tail
+row, whose clock inverter and CT reset switch return their edge current there.
+clk1 ran 0.16 um from the x/y gate track in the latch channel and clkb beside
+x/y in the PMOS channel, which gave 0.10 of the layout's 0.17 mV of offset. The
+quad now sits in a p-tap ring of its own (its two rails and a tap column at
+each end of its rows), the tail row has its own rail 0.75 um above, and a vss
+shield lies between x/y and each clock track. On the extracted comparator
+`signoff sim signoff/sensor.toml comp_offset --corner tt --samples 0` gave 0.073
+mV, and `signoff sim signoff/comparator.toml comp_delay --corner ss_cold` 2.23
+ns against 2.15 ns, the shields' load on x and y.
+
 6 Mismatch rows
 ===============
 
@@ -851,3 +864,18 @@ The model's repairs took the second way (note 8.7). With them `.ci/run` took
 131.8 minutes of CPU on a clean clone at 0f1ba29, and model_trim 40.9 minutes
 against 31.0, so the first two items above came to about 12 minutes against
 the 29 estimated, and the end state to about 186 minutes.
+
+15 Drawn core
+=============
+
+The notes below come from runs on each block's own configuration
+(signoff/BLOCK.toml) while its script in layout/ was drawn.
+
+15.1 Clock gate heads and series nodes broke npc and met1 rules
+---------------------------------------------------------------
+The first drawing of layout/clock_gate.py failed npc.2 in KLayout's deck (the
+0.37 um npc squares of gate heads 0.55 um apart) and met1.6 in both decks (the
+strip of a series node, which needs no wire, is 0.075 um2 on a 0.42 um device).
+Each piece now has one npc over its heads, and a lone strip is lengthened
+0.4 um on its channel side.
+
