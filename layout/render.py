@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# render.py    comparator layout picture for the documents
+# render.py    layout picture of a cell for the documents
 # ------------------------------------------------------------------------------
 # Run as klayout -zz -r layout/render.py -rd gds=... -rd png=... -rd lyp=...
 
