@@ -37,12 +37,14 @@ rtrim3 trim3_src trim3 {rtrim}
 rtrim4 trim4_src trim4 {rtrim}
 rtrim5 trim5_src trim5 {rtrim}
 
+* The PNP's current is read in vpnp, the sensor's ground return, because an
+* extracted sensor renumbers its devices and has no xpnp to probe.
 .control
-save v(vbe) @q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+save v(vbe) i(vpnp)
 dc vword 0 63 1
 
-* emitter current and ratios to word 27
-let ipnp = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+* PNP current and ratios to word 27
+let ipnp = abs(i(vpnp))
 let count = length(ipnp)
 if count ne 64
   echo "trim_range: expected 64 words, got $&count"
