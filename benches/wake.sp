@@ -48,13 +48,15 @@ rtrim3 vdd trim3 {rtrim}
 rtrim4 vdd trim4 {rtrim}
 rtrim5 0   trim5 {rtrim}
 
+* The PNP's current is read in vpnp, the sensor's ground return, because an
+* extracted sensor renumbers its devices. It also carries the charging of the
+* sensor's own capacitance to vss, a few hundred fF.
 .control
-save time v(vbe) i(vsupply) v(window_level) v(sleep_level)
-save @q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+save time v(vbe) i(vsupply) v(window_level) v(sleep_level) i(vpnp)
 
 * conducting state with EN high
 op
-let ion = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+let ion = abs(i(vpnp))
 let ion_ua = ion * 1e6
 let vbe_on = v(vbe)
 let conducting = ion gt 0.5e-6
@@ -82,7 +84,7 @@ let tfall = ten + window
 let tstop = tfall + sleep
 
 * last point of the window outside either band
-let ipnp = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+let ipnp = abs(i(vpnp))
 let count = length(time)
 let index = vector(count)
 let awake = (time gt ten) * (time lt tfall)
