@@ -48,14 +48,14 @@ rtrim5 0        trim5 {rtrim}
 .control
 save time v(vdd) i(vsupply) v(ramp_level) v(window_level) v(pcas) v(xreference.ngate) v(xreference.su)
 save @q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-save @m.xreference.xsin.msky130_fd_pr__nfet_01v8[id]
 
 * conducting state at the final supply
 op
 let ion = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
 let ion_ua = ion * 1e6
+* The start-up leg's gate voltage stands for its current, because the
+* extracted reference renumbers its devices and xsin cannot be probed there.
 let startup_vgs_mv = v(xreference.su) * 1000
-let startup_na = abs(@m.xreference.xsin.msky130_fd_pr__nfet_01v8[id]) * 1e9
 let ramp = v(ramp_level) * 1e-6
 let window = v(window_level) * 1e-6
 let tstop = ramp + window
@@ -70,7 +70,6 @@ set ramp_value = "$&ramp"
 set window_value = "$&window"
 echo "ion_ua = $&ion_ua"
 echo "startup_vgs_mv = $&startup_vgs_mv"
-echo "startup_na = $&startup_na"
 
 * ramp from 0 V
 tran $&tstep $&tstop 0 $&tstep
