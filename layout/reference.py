@@ -171,7 +171,11 @@ add_rail("vss", "p", vss_b, n2_x1 - 0.6, n2_x2 + 0.6)
 # ==============================================================================
 # Five segments of 10 um in series, linked on li at alternate ends, beside
 # the pair. Each segment is the kit's res_high_po 0.35 as Magic's device
-# generator draws it; LVS sums the five into the schematic's l = 50.
+# generator draws it, and LVS sums the five into the schematic's l = 50.
+# Magic names each segment sky130_fd_pr__res_high_po_0p35, whose model has
+# its own sheet and contact resistance. In an operating point at tt and
+# 27 C the five gave 59.2 kOhm against 49.5 kOhm of the schematic's
+# generic res_high_po, so the extracted reference runs below the schematic.
 
 SEGMENTS = 5
 SEG_L = 10.0
