@@ -9,7 +9,7 @@ mux_ron input mux on-resistance over each path's input range
 * ==============================================================================
 * Sources and load
 * ==============================================================================
-* The sensor drives vbe through the PNP's own incremental resistance, n kT/q
+* The sensor drives vbe through the PNP's own incremental resistance, kT/q
 * over the 1.15 uA of trim word 0 at the slow corner and 0 C, and the tester
 * drives vforce through the pad's 1 kOhm. Both lie outside the measured resistance. The DAC's sampling
 * capacitance (11.5 pF of MIM) loads vin.
