@@ -10,6 +10,7 @@ dufay-thermo loop gain of the self-biased reference
 .param vforce  = 0
 .param rbreak  = 1e12
 .param vbreak  = 0
+.param rhold   = 1e12
 
 * ==============================================================================
 * Supply and trim word 27
@@ -28,68 +29,74 @@ rtrim5 0   trim5 {rtrim}
 * ==============================================================================
 * Loop break at pbias
 * ==============================================================================
-* Open (1e12 Ohm) for the operating point. For the sweep it is 1 mOhm and holds
-* pbias, the gate of the diode side, of every mirror and of the ncas feeder. A
-* step of pbias then returns through xp2 and its cascode, the NMOS pair with its
-* cascodes and the resistor as a change of the current sunk from pbias. The
-* diode side reaches pbias through its cascodes xpc1, so its current is read
-* there. The sunk change over the diode's own change is the return ratio of the
-* loop, below 1 for a stable operating point. The cascode biases follow the held
-* pbias, so their paths are inside the ratio too.
+* Open (1e12 Ohm) for the operating point. For the sweeps it is 1 mOhm and
+* holds pbias, the gate of the diode side, of every mirror and of the ncas
+* feeder, 2 mV either side of its operating point. The source then takes the
+* current that the NMOS side sinks from pbias less what the diode side gives,
+* so its slope is gsink - gdiode. In a second sweep ngate is held too, which
+* stops the return through xp2, the NMOS pair and the resistor, and the slope
+* is -gdiode alone. The return ratio gsink/gdiode is below 1 for a stable
+* operating point. The devices are not probed, because an extracted reference
+* renumbers them. The cascode biases follow the held pbias, so their paths are
+* inside the ratio.
 
 vbreak   break_src 0 {vbreak}
 rbreak   break_src pbias {rbreak}
+vhold    hold_src 0 0
+rhold    hold_src xreference.ngate {rhold}
 
 .control
-save v(pbias) i(vbreak)
-save @m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id]
+save v(pbias) v(xreference.ngate) i(vbreak)
 
 * operating point, loop closed
 op
 let vop = v(pbias)
-let idiode = (@m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id])
-let idiode_ua = idiode * 1e6
+let vng = v(xreference.ngate)
 let vop_v = vop
+let vngate_v = vng
 set vop_value = "$&vop"
+set vng_value = "$&vng"
 echo "vpbias_v = $&vop_v"
-echo "branch_ua = $&idiode_ua"
-if idiode lt 0.1e-6
+echo "vngate_v = $&vngate_v"
+if vng lt 0.2
   echo "ref_loop: the operating point is not the conducting state"
   quit 1
 end
 
-* pbias held, stepped 2 mV either side of the operating point
+* pbias held and stepped, ngate free
 alterparam rbreak = 1m
 reset
-* reset drops the save list
 save v(pbias) i(vbreak)
-save @m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id]
-save @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id]
 let vlow = $vop_value - 2m
 let vhigh = $vop_value + 2m
-dc vbreak $&vlow $&vhigh 1m
-let ip1 = (@m.xreference.xpc1a.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1b.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1c.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1d.msky130_fd_pr__pfet_01v8[id] + @m.xreference.xpc1e.msky130_fd_pr__pfet_01v8[id])
-let count = length(ip1)
+set vlow_value = "$&vlow"
+set vhigh_value = "$&vhigh"
+dc vbreak $vlow_value $vhigh_value 1m
+let count = length(i(vbreak))
 if count ne 5
   echo "ref_loop: expected 5 sweep points, got $&count"
   quit 1
 end
+let slope_free = (i(vbreak)[4] - i(vbreak)[0]) / (v(pbias)[4] - v(pbias)[0])
+set slope_free_value = "$&slope_free"
+destroy all
 
-* sunk current: diode current plus what the break source takes from pbias
-let isink = ip1 - i(vbreak)
-let dv = v(pbias)[4] - v(pbias)[0]
-let gdiode = (ip1[4] - ip1[0]) / dv
-let gsink = (isink[4] - isink[0]) / dv
-let loop_gain = gsink / gdiode
-let rest = (isink[2] - ip1[2]) / ip1[2] * 100
+* ngate held at its operating point as well
+alterparam rbreak = 1m
+alterparam rhold = 1m
+reset
+alter vhold dc = $vng_value
+save v(pbias) i(vbreak)
+dc vbreak $vlow_value $vhigh_value 1m
+let count = length(i(vbreak))
+if count ne 5
+  echo "ref_loop: expected 5 sweep points, got $&count"
+  quit 1
+end
+let slope_held = (i(vbreak)[4] - i(vbreak)[0]) / (v(pbias)[4] - v(pbias)[0])
+let loop_gain = 1 - $slope_free_value / slope_held
+let gdiode_us = -slope_held * 1e6
+echo "gdiode_us = $&gdiode_us"
 echo "loop_gain = $&loop_gain"
-echo "break residual $&rest % of the branch current at the centre point"
 .endc
 .end
