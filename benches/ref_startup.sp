@@ -47,11 +47,12 @@ rtrim5 0        trim5 {rtrim}
 
 .control
 save time v(vdd) i(vsupply) v(ramp_level) v(window_level) v(pcas) v(xreference.ngate) v(xreference.su)
-save @q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+* the PNP current in vpnp, the sensor's ground return
+save i(vpnp)
 
 * conducting state at the final supply
 op
-let ion = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+let ion = abs(i(vpnp))
 let ion_ua = ion * 1e6
 * The start-up leg's gate voltage stands for its current, because the
 * extracted reference renumbers its devices and xsin cannot be probed there.
@@ -79,7 +80,7 @@ let conducting = $conducting_value
 let ramp = $ramp_value
 let window = $window_value
 let tstop = ramp + window
-let ipnp = abs(@q.xsensor.xpnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+let ipnp = abs(i(vpnp))
 let count = length(time)
 let index = vector(count)
 let outside = abs(ipnp / ion - 1) gt 0.02

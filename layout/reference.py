@@ -169,16 +169,12 @@ add_rail("vss", "p", vss_b, n2_x1 - 0.6, n2_x2 + 0.6)
 # ==============================================================================
 # Source resistor
 # ==============================================================================
-# Five segments of 10 um in series, linked on li at alternate ends, beside
-# the pair. Each segment is the kit's res_high_po 0.35 as Magic's device
-# generator draws it, and LVS sums the five into the schematic's l = 50.
-# Magic names each segment sky130_fd_pr__res_high_po_0p35, whose model has
-# its own sheet and contact resistance. In an operating point at tt and
-# 27 C the five gave 59.2 kOhm against 49.5 kOhm of the schematic's
-# generic res_high_po, so the extracted reference runs below the schematic.
+# Five segments of 9.2 um in series, linked on li at alternate ends, beside
+# the pair, each the kit's res_high_po 0.35 as Magic's device generator draws
+# it.
 
 SEGMENTS = 5
-SEG_L = 10.0
+SEG_L = 9.2
 SEG_W = 0.35
 SEG_PITCH = 0.83
 HEAD = 2.08    # poly beyond the body at each end, holding the slot contact

@@ -34,7 +34,13 @@ xnc2d pbias ncas d2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * Source resistor
 * ==============================================================================
 
-xr1   nres vss vss sky130_fd_pr__res_high_po w=0.35 l=50                                        ; about 51 kOhm, 1 uA a branch at 27 C
+* Five equal segments of the kit's 0.35 um high-resistance poly, the device
+* that the drawn segments extract as, with its own contact resistance.
+xr1a  nres r1  vss sky130_fd_pr__res_high_po_0p35 l=9.2                                          ; 50.6 kOhm in all at 27 C, 1 uA a branch
+xr1b  r1   r2  vss sky130_fd_pr__res_high_po_0p35 l=9.2
+xr1c  r2   r3  vss sky130_fd_pr__res_high_po_0p35 l=9.2
+xr1d  r3   r4  vss sky130_fd_pr__res_high_po_0p35 l=9.2
+xr1e  r4   vss vss sky130_fd_pr__res_high_po_0p35 l=9.2
 
 * ==============================================================================
 * PMOS mirror 1:1
