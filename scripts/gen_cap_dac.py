@@ -19,10 +19,6 @@ BITS = 10
 UNIT_W = 2.2
 UNIT_L = 2.2
 
-# estimated wire loads
-TOP_WIRE_FF = 150
-BOTTOM_WIRE_FF_PER_UNIT = 0.5
-
 
 def switch_widths(bit):
     """Switch widths of one bit, scaled with its weight down to the minimum."""
@@ -86,7 +82,6 @@ def control():
         "* top-plate reset",
         mos("xtop", "top", "sample_b", "vref", "vdd", "pfet_01v8_lvt", 1, 0.35,
             "lvt, passes 1.0 V at ss 1.7 V 0 C; 19 kOhm x 11.5 pF settles in sampling"),
-        annotate(f"ctop_wire top vss {TOP_WIRE_FF}f", "estimated wire load"),
         "",
     ]
     return lines
@@ -114,7 +109,6 @@ def bit(index, units, data, vref_w, vss_w, vin_w, label):
             mos(f"xss{label}", node, f"vss_on{label}", "vss", "vss", "nfet_01v8", vss_w, 0.15,
                 "width with the bit weight"),
         ]
-    lines.append(annotate(f"cwire{label} {node} vss {units * BOTTOM_WIRE_FF_PER_UNIT:g}f", "estimated wire load"))
     lines.append("")
     for unit in range(units):
         lines.append(f"xc{label}_{unit:03d} top {node} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}")

@@ -44,6 +44,14 @@ def test_binary_weights():
     assert sum(counts.values()) + 1 == 1024
 
 
+def test_no_ideal_capacitors():
+    """The drawn DAC's wiring comes from its extracted netlist, and LVS refuses
+    an ideal capacitor, so the schematic carries no estimated wire load."""
+    text = (ROOT / "spice/cap_dac.spice").read_text()
+    ideal = [line for line in text.splitlines() if line[:1].lower() == "c"]
+    assert ideal == []
+
+
 def test_swapped_plate_is_caught():
     text = "xc9_000 top bottom9 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2\n"
     text += "xc8_000 top bottom9 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2\n"
