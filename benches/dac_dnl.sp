@@ -67,11 +67,11 @@ lhold top vref 1e12
 * ==============================================================================
 * The top plate's response with every bit at 0 is VREF's own coupling through
 * the top switch and the comparator, and is taken off each bit's, which leaves
-* k w_i. The weights are taken from the runs' own plots, because a value
-* passed through a control variable keeps only six digits, 5e-4 LSB. The LSB is the mean step, the sum of the weights over 1023, so k
+* k w_i. The LSB is the mean step, the sum of the weights over 1023, so k
 * drops out. The step at the carry into bit k is w_k less the weights below
-* it. A weight that is not positive stops the run before any figure is
-* printed, so a broken run has no figures rather than false ones.
+* it. The weights are read from the runs' own plots, because a value passed
+* through a control variable keeps six digits, which is 5e-4 LSB. A weight
+* that is not positive stops the run before any figure is printed.
 .control
 option klu
 let weight = vector(10) * 0
