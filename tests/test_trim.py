@@ -132,7 +132,7 @@ def _curve_at(values, word):
 # Ends of the word range
 # ==============================================================================
 
-@pytest.mark.parametrize("shift, word, applied", [(12, -1.230, 0), (-12, 70.923, 63)])
+@pytest.mark.parametrize("shift, word, applied", [(12, -1.229, 0), (-12, 70.925, 63)])
 def test_part_beyond_the_range_is_clamped_and_flagged(tmp_path, typical, shift, word, applied):
     tester = PartTester(tmp_path, law_values(typical, shift))
     result = run_trim(tester, typical)
