@@ -879,3 +879,91 @@ strip of a series node, which needs no wire, is 0.075 um2 on a 0.42 um device).
 Each piece now has one npc over its heads, and a lone strip is lengthened
 0.4 um on its channel side.
 
+15.2 Sensor dummies were counted in LVS
+---------------------------------------
+The first pnp_sensor drawing gave 352 PMOS against 351. A dummy mirror device
+is dropped only when its drain, gate and source are on one net, and the edge
+dummies had their gate alone on pbias. Their source and drain now join the
+pbias plate on li.
+
+15.3 Sensor cascodes beyond the latch-up distance
+-------------------------------------------------
+Magic's LU.3 flagged 23 cascodes more than 15 um from an n-tap contact, because
+the first tap column of the array had no contacts. Every tap column is now
+contacted in every row.
+
+15.4 Contact pitch, implant gaps and grid in the sensor
+-------------------------------------------------------
+The first pnp_sensor drawing also failed mcon spacing at the cascode plate
+heads (mcons on the 0.34 um licon pitch, now 0.36 um), nsdm and psdm spacing
+between the trim inverter pairs (0.35 um gaps, now one implant over the three
+pairs) and put mcons of the PNP's ring off the 5 nm grid (the ring's centre
+line now lies at 0.38 um).
+
+15.5 Extracted blocks renumber their devices
+--------------------------------------------
+trim_range, wake and ref_startup read the PNP's emitter current, ref_startup the
+start-up leg's drain current, and ref_loop the current of the diode side's
+cascodes, all by device name. Magic's netlist names devices X0, X1 and so on,
+so each bench failed on the first extracted block. The PNP's current is now read
+in vpnp, the sensor's ground return, which at DC carries it alone (the trim
+inverters add leakage only) and in a transient also charges the sensor's own
+capacitance to vss. ref_startup gives the start-up leg's gate voltage in place
+of its current. ref_loop holds ngate as well as pbias in a second sweep, which
+stops the loop's return and leaves the diode side's conductance, and takes the
+return ratio from the two slopes. On the schematics at tt that gave 0.437
+against 0.444 from the device currents at 27 C.
+
+15.6 The drawn resistor extracted as another model
+--------------------------------------------------
+The reference's res_high_po was drawn as five segments of 10 um. Magic extracts
+each segment as sky130_fd_pr__res_high_po_0p35, whose model has its own sheet
+and contact resistance, and LVS takes it for the schematic's generic
+res_high_po with w = 0.35. The extracted reference ran 6.6% below the schematic
+at every corner. The schematic now writes the five segments as the 0p35 device
+of 9.2 um, 50.6 kOhm at tt and 27 C in the models that signoff uses against
+50.7 kOhm of the generic device, and the drawn segments are 9.2 um. Its
+temperature coefficient over 0 to 70 C is 3.4% against the generic device's
+3.7%.
+
+15.7 Faults in the schematic alone no longer reached the rows
+-------------------------------------------------------------
+trim_legs_swapped and pnp_device_small patched the sensor's generator, and
+startup_leg_open and startup_switch_inverted the reference's schematic. Once
+the blocks were drawn, every row simulated the extracted layout, which the
+patches left as it was. Each patch now makes the same slip in the drawing
+script too (the trim pin labels, the kit's small PNP cell, the start-up
+devices' gates), so LVS still matches and the row catches it, and each fault
+rebuilds the layout.
+
+15.8 DAC bit lines coupled into the top plate
+---------------------------------------------
+In the first cap_dac drawing the middle rows' bottom-plate tracks ran exposed
+through the gaps between plates, which gave each small bit 0.4 to 1.1 fF more
+to the top plate, about -0.14 LSB at the carry into bit 6. The tracks now run
+under the next row's plates and vss met2 covers them across the gaps, which
+evens every bit to 0.630 to 0.641 fF a unit.
+
+15.9 Magic refused via3 under the top plate's via4
+--------------------------------------------------
+Magic's full rules gave 2,048 errors of MiM cap contact width below 0.32 um,
+because it reads a via3 under a via4 on the top plate as a broken contact. The
+via3 array now leaves out the place under each via4.
+
+15.10 DAC timing chain shorted in LVS
+-------------------------------------
+hold, enable and enable_b are both outputs inside the timing chain and nets on
+the driver column's shared vertical wires. Their drain tracks were run out to
+those wires and shorted the chain. Only their gate tracks now leave the band.
+
+15.11 Six digits in the DNL bench
+---------------------------------
+An ngspice control variable keeps six digits, which left about 5e-4 LSB of noise
+in dac_dnl's weights. The weights are read from each analysis's own vectors.
+
+15.12 Duplicate vias on the reference's rails
+---------------------------------------------
+The reference's rows were drawn before their rails were registered, so a stub
+onto a rail placed a via1 beside the tap's own, which failed via spacing in both
+decks. Every rail is declared before the rows are drawn.
+
