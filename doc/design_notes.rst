@@ -238,7 +238,7 @@ and CY stayed at 25 fF, and the stretch row comparator_offset_drift printed as
 missed, until note 5.7.
 
 5.7 The offset moved with the supply
------------------------------------
+------------------------------------
 The averaged readout of the model (note 8.7) searches the converter offset at
 1.7 and 1.9 V as well as 1.8 V, and under mismatch the offset moved by about 5%
 of itself over 0.1 V: ss_cold sample 6 read 5.71, 6.08 and 6.42 mV at 1.7, 1.8
