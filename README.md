@@ -69,20 +69,75 @@ The modes are given below.
 | accumulation | SUM is the sum of N reported codes, and the host reads T = map(SUM/N + 0.5 - offset). A change of AVG, or EN rising, restarts the group, and the first frame that ends after a change of AVG is not counted |
 | mode and trim changes | A change of TM or of the trim word is the host's to handle: it drops the first DONE, or the first SUM, after the change |
 
-## 3 Comparator layout
+## 3 Layout
 
-The comparator core is drawn by layout/comparator.py, a klayout.db script that
-`make layout` runs into build/layout/comparator.gds. The cell is 21.72 um by
-38.67 um. The input pair MN1/MN2 is split into four fingers each in a
-common-centroid ABBA/BAAB quad with a dummy at each end of both rows, the latch
-pairs are mirrored about the vertical axis, and CT, CX and CY are MIM devices on
-met3 and met4. signoff/comparator.toml holds the cell to zero DRC errors in
-KLayout's deck and Magic's full rules and to an LVS match, and times the
-extracted comparator at the slow corner. In signoff/sensor.toml the comparator
-has its layout key, so every row that simulates it, the whole circuit
-included, uses the netlist that Magic extracts (capacitance only). The picture
-below is made by `make layout-png`.
+Every analog block is drawn by its own klayout.db script in layout/, on the
+layers and primitives of layout/sky130.py, and `make layout` writes each into
+build/layout/ as a GDS and a LEF abstract. Each block has a configuration of
+kind analog in signoff/, which holds it to zero DRC errors in KLayout's deck
+and Magic's full rules, an LVS match and a LEF that is true of its layout, and
+checks one row on the extracted block alone at the three corners of the
+specification. In signoff/sensor.toml every block has its layout key, so every
+row, the model's block runs included, simulates the netlists that Magic
+extracts (capacitance only). The drawings are these:
 
+- cap_dac: 1,024 MIM units of 2.2 um in a 32 x 32 common-centroid array, bits 9
+  to 6 in whole rows spread about the centre and the small bits in the two
+  middle rows, inside a ring of 132 dummy units with both plates on vss. The
+  top plate is on met5 above the array. The bottom-plate tracks run under the
+  next row's plates with vss met2 over the gaps, so no bit net lies beside the
+  top plate's wiring. The switches and drivers lie in one band a bit beside
+  the array.
+- pnp_sensor: the kit's pnp_05v5 3.40 x 3.40 cell beside 115 mirror units in a
+  5 x 23 array, each unit a cascode, mirror device and switch in one line. Leg
+  0 takes the centre slot and every other leg is made of pairs placed point
+  symmetric about it, so each leg's centroid is the array's centre. Rows of
+  dummy mirror devices lie above and below.
+- reference: the NMOS pair 1:4 as D B B A B B D with each cascode above its
+  unit, the PMOS mirror as A B A B A B A B A B with dummies at the ends, and
+  the source resistor as five 9.2 um segments of the 0.35 um high-resistance
+  poly.
+- input_mux: the two transmission gates mirrored about vin, the inverter on
+  the force side.
+- clock_gate: one PMOS row over one NMOS row, the gates of each column on one
+  net, the clk and clk1 paths drawn alike.
+- comparator: the input pair in a common-centroid ABBA/BAAB quad with end
+  dummies, inside a p-tap ring of its own, the tail row on its own rail, the
+  latch pairs mirrored about the vertical axis, vss shields between x/y and the
+  clock tracks, and CT, CX and CY as MIM devices above the rows.
+
+The table below gives each block's size, the wiring capacitance of its
+extracted netlist, the CPU time of Magic's extraction and its own row, from
+`signoff run` of each configuration at 82aa0e0 on 2026-12-26 (the extraction
+times, user and system CPU, from one `signoff extract` each at 748c642). The
+schematic column is `signoff sim CONFIG BENCH --schematic` at the row's
+corners on the same circuits.
+
+| Block | Size, um | Wiring, fF | Extraction, s | Row | Limit | Extracted | Schematic |
+|---|---|---|---|---|---|---|---|
+| cap_dac | 164.0 x 136.1 | 3,091 | 3.1 | dac_dnl_carries, worst of 30 samples at each corner | at most 0.5 LSB | 0.155 LSB, ff_hot | 0.122 LSB, ff_hot |
+| pnp_sensor | 94.0 x 48.1 | 921 | 2.1 | sensor_trim_step | at most 2 % | 1.2658 %, ff_hot | 1.2658 %, ff_hot |
+| reference | 77.8 x 61.7 | 679 | 2.1 | reference_cell_startup, ss_cold | at most 20 us | 4.58 us | 3.96 us |
+| input_mux | 9.4 x 10.9 | 14 | 1.5 | mux_on_resistance, ss_cold | at most 12 kOhm | 8,970 Ohm | 8,970 Ohm |
+| clock_gate | 21.0 x 18.2 | 82 | 1.6 | clock_gate_delay, ss_cold | at most 2 ns | 0.538 ns | 0.355 ns |
+| comparator | 21.7 x 40.3 | 164 | 1.5 | comparator_delay, ss_cold 0 and 70 C | at most 4 ns | 2.232 ns | 0.606 ns |
+
+The mux's limit allows vin to settle to a quarter of an LSB in the 3.125 us
+sampling phase at 100 kS/s through the sensor's source resistance (kT/q over
+0.7 of the word-0 current at ss_cold, 20.5 kOhm) into the DAC's 11.5 pF. The
+clock gate's row is of the project's own. Of the DAC's wiring, about 654 fF
+is coupling between the plates that Magic extracts beside the kit's MIM model,
+0.64 fF a unit, which scales every bit alike, and 232 fF lies between the top
+plate and vss, against the schematic's former estimate of 150 fF. The DAC's
+own DNL is largest at the carry into bit 9, -0.021 to -0.031 LSB without
+mismatch, because bit 9's end rows lie beside the vss ring. The pictures
+below are made by `make layout-png`.
+
+![cap_dac layout](doc/cap_dac_layout.png)
+![pnp_sensor layout](doc/pnp_sensor_layout.png)
+![reference layout](doc/reference_layout.png)
+![input_mux layout](doc/input_mux_layout.png)
+![clock_gate layout](doc/clock_gate_layout.png)
 ![comparator layout](doc/comparator_layout.png)
 
 ## 4 Results
