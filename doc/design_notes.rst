@@ -967,3 +967,12 @@ The reference's rows were drawn before their rails were registered, so a stub
 onto a rail placed a via1 beside the tap's own, which failed via spacing in both
 decks. Every rail is declared before the rows are drawn.
 
+15.13 Metastable output latch in the power-down bench
+-----------------------------------------------------
+The schematic run of macro_power_down at ff_hot read 73.4 uA, because the
+operating point left the comparator's output latch, which holds its last
+decision in power-down, at its metastable point (cmp and outb at 0.92 V), and
+the noiseless transient never left it. The extracted comparator's asymmetry
+had settled it. The analog deck now starts from the decision 0, the level that
+the logic deck holds, which gave 339.6 nA at ff_hot on both netlists.
+

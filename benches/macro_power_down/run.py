@@ -244,6 +244,12 @@ def analog_deck(setting):
               "xdut vdd 0 en vref vforce tm trim0 trim1 trim2 trim3 trim4 trim5 clk clk1 sample",
               "+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp thermo_top",
               "",
+              # The comparator's output latch holds its last decision in
+              # power-down. A symmetric schematic would leave it at its
+              # metastable point in the operating point, drawing tens of uA,
+              # so it starts from the decision 0, which the logic deck holds.
+              ".nodeset v(cmp)=0",
+              "",
               ".control",
               "save i(vsupply) i(vref_src) v(xdut.vbe)",
               f"tran 1u {schedule.end:.12g} 0 5u",
