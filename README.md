@@ -160,67 +160,67 @@ schematics alone. A whole-circuit row runs the schematics of the other five
 blocks with the extracted comparator. The rows of the specification are
 these:
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| testmode_conversion | at most 3 LSB | 2.5 LSB | ff_hot 0.75 VREF | schematics, extracted comparator | met |
-| sensor_conversion_typical | at most 3 LSB | 1.8919 LSB | tt | schematics, extracted comparator | met |
-| sensor_conversion_corners | at most 3 LSB | 2.4381 LSB | ff_hot 70 C | schematics, extracted comparator | met |
-| supply_current | at most 25 uA | 4.6171 uA | tt | schematics, extracted comparator | met |
-| comparator_delay | at most 4 ns | 2.1509 ns | ss_cold 70 C | extracted | met |
-| comparator_offset | at most 12 mV | 3.019 mV | tt | extracted, mismatch | met |
-| comparator_noise (stretch) | at most 0.5 mV | 0.30558 mV | ff_hot | extracted | met |
-| trim_range_low | at most 0.72 | 0.6583 | ff_hot | schematic | met |
-| trim_range_high | at least 1.38 | 1.4556 | ff_hot | schematic | met |
-| trim_step | at most 2 % | 1.2656 % | tt | schematic | met |
-| reference_startup | at most 20 us | 3.9815 us | ss_cold 1 us ramp | schematic | met |
-| model_agreement | at most 2 LSB | 1 LSB | ss_cold | model against schematics, extracted comparator | met |
-| temperature_error | at most 2.5 C | 1.1811 C | ss_cold sample 5 | model | met |
-| temperature_error_body (stretch) | at most 1 C | 1.0623 C | tt sample 7 | model | missed, printed only |
-| logic_bench | 0 | 0 | tt | RTL | met |
-| logic_bench_coverage | at least 1024 | 1024 | tt | RTL | met |
-| logic_reset | 0 | 0 | tt | RTL | met |
-| logic_reset_length | at least 32 | 200 | tt | RTL | met |
-| logic_setup_slack | at least 0 ns | 6.3725 ns | tt | routed netlist | met |
-| logic_hold_slack | at least 0 ns | 0.1813 ns | tt | routed netlist | met |
-| logic_routing | 0 | 0 | tt | routed netlist | met |
+| Row | Limit | Extracted | Where | Schematic | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| testmode_conversion | at most 3 LSB | 1.5 LSB | tt 0.5 VREF | 1.5 LSB | tt 0.5 VREF | transistors | met |
+| sensor_conversion_typical | at most 3 LSB | 0.83115 LSB | tt | 1.8293 LSB | tt | transistors | met |
+| sensor_conversion_corners | at most 3 LSB | 1.6354 LSB | ss_cold 70 C | 2.2563 LSB | ff_hot 0 C | transistors | met |
+| supply_current | at most 25 uA | 4.6464 uA | tt | 4.6042 uA | tt | transistors | met |
+| comparator_delay | at most 4 ns | 2.2325 ns | ss_cold 70 C | 0.6063 ns | ss_cold 70 C | transistors | met |
+| comparator_offset | at most 12 mV | 2.9701 mV | tt | 2.9889 mV | tt | transistors, mismatch | met |
+| comparator_noise (stretch) | at most 0.5 mV | 0.30411 mV | ff_hot | 0.36478 mV | ff_hot | transistors | met |
+| trim_range_low | at most 0.72 | 0.6583 | ff_hot | 0.6583 | ff_hot | transistors | met |
+| trim_range_high | at least 1.38 | 1.4556 | ss_cold | 1.4556 | ss_cold | transistors | met |
+| trim_step | at most 2 % | 1.2658 % | ff_hot | 1.2658 % | ff_hot | transistors | met |
+| reference_startup | at most 20 us | 4.7359 us | ss_cold 1 us ramp | 3.9641 us | ss_cold 1 us ramp | transistors | met |
+| model_agreement | at most 2 LSB | 0 LSB | tt | 0 LSB | tt | model against transistors | met |
+| temperature_error | at most 2.5 C | 1.1354 C | tt sample 7 | 1.3302 C | tt sample 7 | model | met |
+| temperature_error_body (stretch) | at most 1 C | 1.0641 C | ff_hot sample 4 | 1.1207 C | ff_hot sample 3 | model | missed, printed only |
+| logic_bench | 0 | 0 | tt | same |  | RTL | met |
+| logic_bench_coverage | at least 1024 | 1024 | tt | same |  | RTL | met |
+| logic_reset | 0 | 0 | tt | same |  | RTL | met |
+| logic_reset_length | at least 32 | 200 | tt | same |  | RTL | met |
+| logic_setup_slack | at least 0 ns | 6.3725 ns | tt | same |  | routed netlist | met |
+| logic_hold_slack | at least 0 ns | 0.1813 ns | tt | same |  | routed netlist | met |
+| logic_routing | 0 | 0 | tt | same |  | routed netlist | met |
 
 The rows of the project's own are these:
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| reference_loop_gain | at most 1 | 0.44735 | ff_hot 0 C | schematic | met |
-| supply_shift | at most 0.1 mV | 0.012132 mV | ff_hot | schematic | met |
-| trim_range_low_margin | at most 0.6984 | 0.6583 | ff_hot | schematic | met |
-| trim_range_high_margin | at least 1.4214 | 1.4556 | ff_hot | schematic | met |
-| trim_monotonic | 0 | 0 | tt | schematic | met |
-| sensor_conversion_fast | at most 3 LSB | 2.4382 LSB | ff_hot 100 kS/s 70 C | schematics, extracted comparator | met |
-| testmode_conversion_fast | at most 3 LSB | 2.5 LSB | ff_hot 100 kS/s 0.75 VREF | schematics, extracted comparator | met |
-| power_down_current | at most 100 nA | 3.855 nA | tt 10 kS/s | schematics, extracted comparator | met |
-| power_down_current_corners | at most 500 nA | 319.98 nA | ff_hot 10 kS/s | schematics, extracted comparator | met |
-| wake_time | at most 20 us | 4.4214 us | ss_cold | schematic | met |
-| wake_conversion | at most 3 LSB | 2.4378 LSB | ff_hot 10 kS/s | schematics, extracted comparator | met |
-| wake_conversion_fast | at most 3 LSB | 2.4387 LSB | ff_hot 100 kS/s | schematics, extracted comparator | met |
-| wake_dropped_frame | 0 | 0 | tt 10 kS/s | schematics, extracted comparator | met |
-| logic_leakage | at most 20 nA | 1.1384 nA | tt | routed netlist | met |
-| macro_power_down_current | at most 100 nA | 12.554 nA | tt | schematics, routed netlist as kit cells | met |
-| macro_power_down_current_corners | at most 500 nA | 339.64 nA | ff_hot | schematics, routed netlist as kit cells | met |
-| logic_power_down_hold | 0 | 0 | tt | RTL | met |
-| logic_routed_netlist | 0 | 0 | tt | routed netlist | met |
-| temperature_error_typical | at most 2.5 C | 0.94425 C | tt | model | met |
-| temperature_error_3sigma | at most 2.5 C, mean plus 3 sigma | 1.2441 C | ss_cold | model | met |
-| temperature_error_avg16 | at most 1 C | 0.65198 C | ss_cold sample 5 | model | met |
-| temperature_error_avg16_body | at most 0.6 C | 0.55637 C | tt sample 7 | model | met |
-| temperature_error_avg16_body_stretch (stretch) | at most 0.3 C | 0.55637 C | tt sample 7 | model | missed, printed only |
-| reading_noise_avg16 | at most 0.05 C | 0.042734 C | ff_hot sample 5 | model | met |
-| trim_step_mismatch | at most 2 % | 1.7465 % | tt sample 25 | schematic, mismatch | met |
-| trim_monotonic_mismatch | 0 | 0 | tt sample 1 | schematic, mismatch | met |
-| trim_range_low_margin_mismatch | at most 0.6984 | 0.66158 | tt sample 25 | schematic, mismatch | met |
-| trim_range_high_margin_mismatch | at least 1.4214 | 1.4521 | tt sample 11 | schematic, mismatch | met |
-| reference_startup_mismatch | at most 20 us | 4.1635 us | ss_cold 1 us ramp sample 15 | schematic, mismatch | met |
-| wake_time_mismatch | at most 20 us | 4.6428 us | ss_cold sample 15 | schematic, mismatch | met |
-| comparator_offset_cold | at most 12 mV | 3.0205 mV | tt | extracted, mismatch | met |
-| comparator_offset_hot | at most 12 mV | 3.02 mV | tt | extracted, mismatch | met |
-| comparator_offset_drift (stretch) | within 0.358 mV | -0.24249 mV (mean less 3 sigma) | tt | extracted, mismatch | met |
+| Row | Limit | Extracted | Where | Schematic | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| reference_loop_gain | at most 1 | 0.44012 | ff_hot 0 C | 0.44012 | ff_hot 0 C | transistors | met |
+| supply_shift | at most 0.1 mV | 0.012085 mV | ff_hot | 0.012685 mV | ff_hot | transistors | met |
+| trim_range_low_margin | at most 0.6984 | 0.6583 | ff_hot | 0.6583 | ff_hot | transistors | met |
+| trim_range_high_margin | at least 1.4214 | 1.4556 | ss_cold | 1.4556 | ss_cold | transistors | met |
+| trim_monotonic | 0 | 0 | tt | 0 | tt | transistors | met |
+| sensor_conversion_fast | at most 3 LSB | 1.7065 LSB | ss_cold 100 kS/s 70 C | 2.2564 LSB | ff_hot 100 kS/s 0 C | transistors | met |
+| testmode_conversion_fast | at most 3 LSB | 1.5 LSB | tt 100 kS/s 0.75 VREF | 1.5 LSB | tt 100 kS/s 0.75 VREF | transistors | met |
+| power_down_current | at most 100 nA | 3.8111 nA | tt 10 kS/s | 3.851 nA | tt 10 kS/s | transistors | met |
+| power_down_current_corners | at most 500 nA | 319.94 nA | ff_hot 10 kS/s | 319.95 nA | ff_hot 10 kS/s | transistors | met |
+| wake_time | at most 20 us | 4.9359 us | ss_cold | 4.4215 us | ss_cold | transistors | met |
+| wake_conversion | at most 3 LSB | 1.4665 LSB | ss_cold 10 kS/s | 1.8289 LSB | tt 10 kS/s | transistors | met |
+| wake_conversion_fast | at most 3 LSB | 1.5769 LSB | ss_cold 100 kS/s | 1.8285 LSB | tt 100 kS/s | transistors | met |
+| wake_dropped_frame | 0 | 0 | tt 10 kS/s | 0 | tt 10 kS/s | transistors | met |
+| logic_leakage | at most 20 nA | 1.1384 nA | tt | same |  | routed netlist | met |
+| macro_power_down_current | at most 100 nA | 12.555 nA | tt | 12.554 nA | tt | transistors, routed netlist as kit cells | met |
+| macro_power_down_current_corners | at most 500 nA | 339.64 nA | ff_hot | 339.63 nA | ff_hot | transistors, routed netlist as kit cells | met |
+| logic_power_down_hold | 0 | 0 | tt | same |  | RTL | met |
+| logic_routed_netlist | 0 | 0 | tt | same |  | routed netlist | met |
+| temperature_error_typical | at most 2.5 C | 0.98295 C | tt | 1.1739 C | tt | model | met |
+| temperature_error_3sigma | at most 2.5 C, mean plus 3 sigma | 1.2215 C | tt | 1.4592 C | tt | model | met |
+| temperature_error_avg16 | at most 1 C | 0.60759 C | ss_cold sample 7 | 0.77053 C | tt sample 7 | model | met |
+| temperature_error_avg16_body | at most 0.6 C | 0.5338 C | ff_hot sample 4 | 0.51633 C | ff_hot sample 3 | model | met |
+| temperature_error_avg16_body_stretch (stretch) | at most 0.3 C | 0.5338 C | ff_hot sample 4 | 0.51633 C | ff_hot sample 3 | model | missed, printed only |
+| reading_noise_avg16 | at most 0.05 C | 0.04219 C | ff_hot sample 1 | 0.049111 C | ff_hot sample 10 | model | met |
+| trim_step_mismatch | at most 2 % | 1.828 % | tt sample 9 | 1.8341 % | tt sample 18 | transistors, mismatch | met |
+| trim_monotonic_mismatch | 0 | 0 | tt sample 1 | 0 | tt sample 1 | transistors, mismatch | met |
+| trim_range_low_margin_mismatch | at most 0.6984 | 0.66107 | tt sample 8 | 0.66175 | tt sample 22 | transistors, mismatch | met |
+| trim_range_high_margin_mismatch | at least 1.4214 | 1.451 | tt sample 19 | 1.4513 | tt sample 29 | transistors, mismatch | met |
+| reference_startup_mismatch | at most 20 us | 5.0886 us | ss_cold 1 us ramp sample 13 | 4.0815 us | ss_cold 1 us ramp sample 14 | transistors, mismatch | met |
+| wake_time_mismatch | at most 20 us | 5.3622 us | ss_cold sample 13 | 4.5372 us | ss_cold sample 14 | transistors, mismatch | met |
+| comparator_offset_cold | at most 12 mV | 2.949 mV | tt | 2.9857 mV | tt | transistors, mismatch | met |
+| comparator_offset_hot | at most 12 mV | 2.9936 mV | tt | 2.9844 mV | tt | transistors, mismatch | met |
+| comparator_offset_drift (stretch) | within 0.358 mV | 0.30156 mV | tt (mean plus 3 sigma) | -0.30233 mV | tt (mean less 3 sigma) | transistors, mismatch | met |
 
 The modes' figures of the same run are summarised below. doc/datasheet.rst,
 sections 6 and 7, gives them in full.
@@ -397,8 +397,8 @@ The commands are:
 |---|---|
 | `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c). It took 75 s of wall time in CI, with the two runs side by side |
 | `make check` | The test command: pytest on tests/, then `signoff run` on each configuration in signoff/ |
-| `make layout` | Draws the comparator into build/layout/comparator.gds |
-| `make layout-png` | Renders doc/comparator_layout.png from that GDS |
+| `make layout` | Draws every block of layout/ into build/layout/, a GDS and a LEF abstract each |
+| `make layout-png` | Renders each block's picture, doc/BLOCK_layout.png, from its GDS |
 | `make flow` | Takes the SAR control through the stock OpenROAD flow into build/flow and prints its slacks, routing violations, leakage and power with EN low and converting |
 | `make routed-netlist` | Runs the flow and copies its routed netlist into flow/sar_control_routed.v, which is committed for the power-down bench and which sar_flow compares with its own build |
 | `make trim` | Runs the trim procedure on the whole circuit at tt, 30 C and 1.8 V (11 min 0 s at 3a491a8 on the present circuits, in a working copy); TRIM_CORNERS names more corners. The procedure reads each word as a SUM of 64 frames. Each frame on the transistors took about 35 s to simulate in that run, so a SUM of 64 simulated frames is out of reach. The transistors are noiseless, so from its second reported frame a settled reading repeats its code. Each reading therefore converts three reported frames, fails if the second and third codes differ, and writes the sums that the SAR control's accumulator would give, the first code plus 63 times the second and then 64 times the second |
@@ -408,7 +408,7 @@ The commands are:
 | `make datasheet-plots` | Remakes the PNG curves in doc/ from the run folders of the last `signoff run signoff/sensor.toml` |
 | `make crossings` | Runs each block's shortest bench at the crossings of signoff/crossings/crossings.toml, outside CI (about 20 minutes on 8 cores with CROSSINGS_JOBS=8 before the 100 kS/s rows were added; not run whole since) |
 
-`make` alone builds the d_cosim library and the comparator layout into build/
+`make` alone builds the d_cosim library and every layout into build/
 and checks that the generated netlists equal their scripts' output. `.ci/run` installs what it
 needs, runs `make check` and then `make convert`, and prints the minutes of each
 bench, signoff/pending and its own wall and CPU time. It fails when `make
@@ -417,15 +417,18 @@ convert` fails or prints no temperature_c line.
 ## 6 Open items
 
 signoff/pending, which CI prints, holds one row of the project's own: the
-CPU time of `.ci/run`, 120 minutes against the plan's 100 for the rows before
-the model's repairs (132 minutes with them), after the attempts of design
-notes 14.4 to 14.9. Every row of the specification is built and met. The
-stretch rows temperature_error_body and temperature_error_avg16_body_stretch
-are missed and printed, and gate nothing. The model does not follow the
-converter offset's move between nearby codes, up to 0.1 mV (design note 8.8),
-and a frame at the force pad inside a trim reading is not caught. Only the
-comparator is drawn. Antenna and density rules, the sf and fs crossings,
-mismatch at the crossings and the whole-circuit benches at the crossings on
-the present circuits were not run. The datasheet's last section lists these items. The
+CPU time of `.ci/run` against the plan's 100 minutes for the rows before the
+model's repairs and the drawn core, after the attempts of design notes 14.4
+to 14.9. Every row of the specification is built and met, on the extracted
+core. The stretch rows temperature_error_body and
+temperature_error_avg16_body_stretch are missed and printed, and gate
+nothing. The model does not follow the converter offset's move between nearby
+codes, up to 0.1 mV (design note 8.8), and a frame at the force pad inside a
+trim reading is not caught. The blocks are drawn one by one, and the macro
+with the routed SAR control is not assembled. Density rules were not run on
+any block, and antenna rules only as Magic's antennacheck on each flattened
+block, which printed no violation. The sf and fs crossings, mismatch at the
+crossings and the whole-circuit benches at the crossings on the present
+circuits were not run. The datasheet's last section lists these items. The
 design notes are in doc/design_notes.rst and the review findings with the
 runs that cover them in doc/design_review.rst.
