@@ -158,152 +158,177 @@ capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and capacitors).
 4 Electrical characteristics
 ============================
 
-Every row below was measured by `signoff run signoff/sensor.toml` in one run
-of `.ci/run` on a clean clone of the project at commit 0f1ba29 on 2026-12-26
-(signoff 1.6c, ngspice-45), the sign-off run of this datasheet. It ended in
-SIGNOFF PASS with 50 of 50 items and 6 of 6 planted faults caught. Each figure
-is the worst over the corners of section 3, and over the temperatures, inputs,
-clock rates and mismatch samples that the row names. The source column says
-whether it comes from the model, from schematics or from the extracted
-comparator. Whole-circuit rows run the schematics of reference, pnp_sensor,
-input_mux, cap_dac and clock_gate with the comparator extracted from its
-layout (capacitance only). The rows of the specification are given first.
+Every row below was measured on the extracted core by `signoff run
+signoff/sensor.toml` at commit f64bf4b on 2026-12-26 (signoff 1.6c, ngspice-45),
+the sign-off run of this datasheet, in which every analog block is simulated
+from the netlist that Magic extracts from its layout (capacitance only). It
+ended in SIGNOFF PASS with 50 of 50 items and 6 of 6 planted faults caught.
+Each figure is the worst over the corners of section 3, and over the
+temperatures, inputs, clock rates and mismatch samples that the row names.
+The schematic column gives the same row on the blocks' schematics, from
+`signoff sim signoff/sensor.toml` with --schematic on the same circuits, and
+the source column says whether a figure comes from transistors, the model or
+the logic. Sections 5 to 9 give the figures of the earlier sign-off run at
+0f1ba29, on schematics with the extracted comparator, where they name no
+other run. The rows of the specification are given first.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 14 12 14 8
+   :widths: 20 26 12 11 13 11 7
 
    * - Row
      - Quantity
      - Limit
-     - Figure
+     - Extracted
      - Where
+     - Schematic
      - Source
    * - testmode_conversion
      - Test-mode conversion of 0.25, 0.5 and 0.75 VREF through 1 kOhm
      - at most 3 LSB
-     - 2.5 LSB
-     - ff_hot 0.75 VREF
-     - schematics, extracted comparator
+     - 1.5 LSB
+     - tt 0.5 VREF
+     - 1.5 LSB, tt 0.5 VREF
+     - transistors
    * - sensor_conversion_typical
      - Conversion of the sensor VBE at typical
      - at most 3 LSB
-     - 1.8919 LSB
+     - 0.83115 LSB
      - tt
-     - schematics, extracted comparator
+     - 1.8293 LSB, tt
+     - transistors
    * - sensor_conversion_corners
      - Conversion of the sensor VBE at 0 C and 70 C
      - at most 3 LSB
-     - 2.4381 LSB
-     - ff_hot 70 C
-     - schematics, extracted comparator
+     - 1.6354 LSB
+     - ss_cold 70 C
+     - 2.2563 LSB, ff_hot 0 C
+     - transistors
    * - supply_current
      - Analog supply current converting 10 kS/s
      - at most 25 uA
-     - 4.6171 uA
+     - 4.6464 uA
      - tt
-     - schematics, extracted comparator
+     - 4.6042 uA, tt
+     - transistors
    * - comparator_delay
      - Comparator delay at 1 mV, slow corner
      - at most 4 ns
-     - 2.1509 ns
+     - 2.2325 ns
      - ss_cold 70 C
-     - extracted
+     - 0.6063 ns, ss_cold 70 C
+     - transistors
    * - comparator_offset
      - Comparator offset sigma, 30 samples
      - at most 12 mV
-     - 3.019 mV
+     - 2.9701 mV
      - tt
-     - extracted, mismatch
+     - 2.9889 mV, tt
+     - transistors, mismatch
    * - comparator_noise
      - Comparator input noise, .noise estimate (stretch)
      - at most 0.5 mV
-     - 0.30558 mV
+     - 0.30411 mV
      - ff_hot
-     - extracted
+     - 0.36478 mV, ff_hot
+     - transistors
    * - trim_range_low
      - Bias current at word 0 over word 27
      - at most 0.72
      - 0.6583
      - ff_hot
-     - schematic
+     - 0.6583, ff_hot
+     - transistors
    * - trim_range_high
      - Bias current at word 63 over word 27
      - at least 1.38
      - 1.4556
-     - ff_hot
-     - schematic
+     - ss_cold
+     - 1.4556, ss_cold
+     - transistors
    * - trim_step
      - Largest step between adjacent words
      - at most 2 %
-     - 1.2656 %
-     - tt
-     - schematic
+     - 1.2658 %
+     - ff_hot
+     - 1.2658 %, ff_hot
+     - transistors
    * - reference_startup
      - Reference settling after 1 us and 1 ms supply ramps
      - at most 20 us
-     - 3.9815 us
+     - 4.7359 us
      - ss_cold 1 us ramp
-     - schematic
+     - 3.9641 us, ss_cold 1 us ramp
+     - transistors
    * - model_agreement
      - Model against transistors on the VBE code
      - at most 2 LSB
-     - 1 LSB
-     - ss_cold
-     - model against schematics, extracted comparator
+     - 0 LSB
+     - tt
+     - 0 LSB, tt
+     - model against transistors
    * - temperature_error
      - Error after one-point trim, 0 to 70 C, 1.7 to 1.9 V, 10 samples a corner
      - at most 2.5 C
-     - 1.1811 C
-     - ss_cold sample 5
+     - 1.1354 C
+     - tt sample 7
+     - 1.3302 C, tt sample 7
      - model
    * - temperature_error_body
      - Same over 30 to 45 C (stretch)
      - at most 1 C
-     - 1.0623 C, missed
-     - tt sample 7
+     - 1.0641 C
+     - ff_hot sample 4
+     - 1.1207 C, ff_hot sample 3
      - model
    * - logic_bench
      - Failed checks of the SAR control bench
      - 0
      - 0
      - tt
+     - same
      - RTL
    * - logic_bench_coverage
      - Codes converted and checked
      - at least 1024
      - 1024
      - tt
+     - same
      - RTL
    * - logic_reset
      - Unknown output bits after reset
      - 0
      - 0
      - tt
+     - same
      - RTL
    * - logic_reset_length
      - Clock cycles checked after reset
      - at least 32
      - 200
      - tt
+     - same
      - RTL
    * - logic_setup_slack
      - Setup slack at 1.6 MHz, slow and fast Liberty, 5% derate
      - at least 0 ns
      - 6.3725 ns
      - tt
+     - same
      - routed netlist
    * - logic_hold_slack
      - Hold slack, slow and fast Liberty, 5% derate
      - at least 0 ns
      - 0.1813 ns
      - tt
+     - same
      - routed netlist
    * - logic_routing
      - Routing violations
      - 0
      - 0
      - tt
+     - same
      - routed netlist
 
 The rows below are the project's own. They hold the modes, the supply
@@ -312,212 +337,246 @@ leave out.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 14 12 14 8
+   :widths: 20 26 12 11 13 11 7
 
    * - Row
      - Quantity
      - Limit
-     - Figure
+     - Extracted
      - Where
+     - Schematic
      - Source
    * - reference_loop_gain
      - Return ratio of the reference loop at 0 C and 70 C
      - at most 1
-     - 0.44735
+     - 0.44012
      - ff_hot 0 C
-     - schematic
+     - 0.44012, ff_hot 0 C
+     - transistors
    * - supply_shift
      - VBE change from 1.7 V to 1.9 V at 0, 30, 70 C and words 0, 27, 63
      - at most 0.1 mV
-     - 0.012132 mV
+     - 0.012085 mV
      - ff_hot
-     - schematic
+     - 0.012685 mV, ff_hot
+     - transistors
    * - trim_range_low_margin
      - Bias current at word 0 over word 27, 3% inside 0.72
      - at most 0.6984
      - 0.6583
      - ff_hot
-     - schematic
+     - 0.6583, ff_hot
+     - transistors
    * - trim_range_high_margin
      - Bias current at word 63 over word 27, 3% beyond 1.38
      - at least 1.4214
      - 1.4556
-     - ff_hot
-     - schematic
+     - ss_cold
+     - 1.4556, ss_cold
+     - transistors
    * - trim_monotonic
      - Words whose current does not rise
      - 0
      - 0
      - tt
-     - schematic
+     - 0, tt
+     - transistors
    * - sensor_conversion_fast
      - Conversion of the sensor VBE at 0 C and 70 C, 100 kS/s
      - at most 3 LSB
-     - 2.4382 LSB
-     - ff_hot 100 kS/s 70 C
-     - schematics, extracted comparator
+     - 1.7065 LSB
+     - ss_cold 100 kS/s 70 C
+     - 2.2564 LSB, ff_hot 100 kS/s 0 C
+     - transistors
    * - testmode_conversion_fast
      - Test-mode conversion of 0.25 and 0.75 VREF, 100 kS/s
      - at most 3 LSB
-     - 2.5 LSB
-     - ff_hot 100 kS/s 0.75 VREF
-     - schematics, extracted comparator
+     - 1.5 LSB
+     - tt 100 kS/s 0.75 VREF
+     - 1.5 LSB, tt 100 kS/s 0.75 VREF
+     - transistors
    * - power_down_current
      - Analog supply with EN low, clocks running, typical
      - at most 100 nA
-     - 3.855 nA
+     - 3.8111 nA
      - tt 10 kS/s
-     - schematics, extracted comparator
+     - 3.851 nA, tt 10 kS/s
+     - transistors
    * - power_down_current_corners
      - Analog supply with EN low, clocks running
      - at most 500 nA
-     - 319.98 nA
+     - 319.94 nA
      - ff_hot 10 kS/s
-     - schematics, extracted comparator
+     - 319.95 nA, ff_hot 10 kS/s
+     - transistors
    * - wake_time
      - Wake from EN to PNP current within 2% and vbe within 0.25 LSB
      - at most 20 us
-     - 4.4214 us
+     - 4.9359 us
      - ss_cold
-     - schematic
+     - 4.4215 us, ss_cold
+     - transistors
    * - wake_conversion
      - Second frame after EN rises, 10 kS/s
      - at most 3 LSB
-     - 2.4378 LSB
-     - ff_hot 10 kS/s
-     - schematics, extracted comparator
+     - 1.4665 LSB
+     - ss_cold 10 kS/s
+     - 1.8289 LSB, tt 10 kS/s
+     - transistors
    * - wake_conversion_fast
      - Second frame after EN rises, 100 kS/s
      - at most 3 LSB
-     - 2.4387 LSB
-     - ff_hot 100 kS/s
-     - schematics, extracted comparator
+     - 1.5769 LSB
+     - ss_cold 100 kS/s
+     - 1.8285 LSB, tt 100 kS/s
+     - transistors
    * - wake_dropped_frame
      - DONE pulses in the dropped frame, 10 and 100 kS/s
      - 0
      - 0
      - tt 10 kS/s
-     - schematics, extracted comparator
+     - 0, tt 10 kS/s
+     - transistors
    * - logic_leakage
      - Leakage of the routed SAR control, tt Liberty
      - at most 20 nA
      - 1.1384 nA
      - tt
+     - same
      - routed netlist
    * - macro_power_down_current
      - Macro supply with EN low, CLK at 160 kHz, typical
      - at most 100 nA
-     - 12.554 nA
+     - 12.555 nA
      - tt
-     - schematics, routed netlist as kit cells
+     - 12.554 nA, tt
+     - transistors, routed netlist as kit cells
    * - macro_power_down_current_corners
      - Macro supply with EN low, CLK stopped
      - at most 500 nA
      - 339.64 nA
      - ff_hot
-     - schematics, routed netlist as kit cells
+     - 339.63 nA, ff_hot
+     - transistors, routed netlist as kit cells
    * - logic_power_down_hold
      - Gated registers that moved with EN low, or wakes that kept their first frame
      - 0
      - 0
      - tt
+     - same
      - RTL
    * - logic_routed_netlist
      - Committed routed netlist differs from the flow's
      - 0
      - 0
      - tt
+     - same
      - routed netlist
    * - temperature_error_typical
      - Error after one-point trim, typical part without mismatch
      - at most 2.5 C
-     - 0.94425 C
+     - 0.98295 C
      - tt
+     - 1.1739 C, tt
      - model
    * - temperature_error_3sigma
      - Error after one-point trim, mean plus 3 sigma of 10 samples
      - at most 2.5 C
-     - 1.2441 C
-     - ss_cold
+     - 1.2215 C
+     - tt
+     - 1.4592 C, tt
      - model
    * - temperature_error_avg16
      - Error of a mean of 16 frames, 0 to 70 C, 1.7 to 1.9 V, 10 samples a corner
      - at most 1 C
-     - 0.65198 C
-     - ss_cold sample 5
+     - 0.60759 C
+     - ss_cold sample 7
+     - 0.77053 C, tt sample 7
      - model
    * - temperature_error_avg16_body
      - Same over 30 to 45 C
      - at most 0.6 C
-     - 0.55637 C
-     - tt sample 7
+     - 0.5338 C
+     - ff_hot sample 4
+     - 0.51633 C, ff_hot sample 3
      - model
    * - temperature_error_avg16_body_stretch
      - Same against a stretch goal
      - at most 0.3 C
-     - 0.55637 C, missed
-     - tt sample 7
+     - 0.5338 C
+     - ff_hot sample 4
+     - 0.51633 C, ff_hot sample 3
      - model
    * - reading_noise_avg16
      - rms of the comparator's noise in a mean of 16 frames
      - at most 0.05 C
-     - 0.042734 C
-     - ff_hot sample 5
+     - 0.04219 C
+     - ff_hot sample 1
+     - 0.049111 C, ff_hot sample 10
      - model
    * - trim_step_mismatch
      - Largest word step, 30 samples
      - at most 2 %
-     - 1.7465 %
-     - tt sample 25
-     - schematic, mismatch
+     - 1.828 %
+     - tt sample 9
+     - 1.8341 %, tt sample 18
+     - transistors, mismatch
    * - trim_monotonic_mismatch
      - Words whose current does not rise, 30 samples
      - 0
      - 0
      - tt sample 1
-     - schematic, mismatch
+     - 0, tt sample 1
+     - transistors, mismatch
    * - trim_range_low_margin_mismatch
      - Word 0 over word 27, 30 samples
      - at most 0.6984
-     - 0.66158
-     - tt sample 25
-     - schematic, mismatch
+     - 0.66107
+     - tt sample 8
+     - 0.66175, tt sample 22
+     - transistors, mismatch
    * - trim_range_high_margin_mismatch
      - Word 63 over word 27, 30 samples
      - at least 1.4214
-     - 1.4521
-     - tt sample 11
-     - schematic, mismatch
+     - 1.451
+     - tt sample 19
+     - 1.4513, tt sample 29
+     - transistors, mismatch
    * - reference_startup_mismatch
      - Reference settling after a 1 us ramp, 30 samples
      - at most 20 us
-     - 4.1635 us
-     - ss_cold 1 us ramp sample 15
-     - schematic, mismatch
+     - 5.0886 us
+     - ss_cold 1 us ramp sample 13
+     - 4.0815 us, ss_cold 1 us ramp sample 14
+     - transistors, mismatch
    * - wake_time_mismatch
      - Wake time, 30 samples
      - at most 20 us
-     - 4.6428 us
-     - ss_cold sample 15
-     - schematic, mismatch
+     - 5.3622 us
+     - ss_cold sample 13
+     - 4.5372 us, ss_cold sample 14
+     - transistors, mismatch
    * - comparator_offset_cold
      - Comparator offset sigma at 0 C, 30 samples
      - at most 12 mV
-     - 3.0205 mV
+     - 2.949 mV
      - tt
-     - extracted, mismatch
+     - 2.9857 mV, tt
+     - transistors, mismatch
    * - comparator_offset_hot
      - Comparator offset sigma at 70 C, 30 samples
      - at most 12 mV
-     - 3.02 mV
+     - 2.9936 mV
      - tt
-     - extracted, mismatch
+     - 2.9844 mV, tt
+     - transistors, mismatch
    * - comparator_offset_drift
      - Offset drift 0 C to 70 C, 3 sigma about the mean (stretch)
      - within 0.358 mV
-     - -0.24249 mV (mean less 3 sigma)
-     - tt
-     - extracted, mismatch
+     - 0.30156 mV
+     - tt (mean plus 3 sigma)
+     - -0.30233 mV, tt
+     - transistors, mismatch
 
 The stretch rows print and gate nothing. temperature_error_body and
 temperature_error_avg16_body_stretch are missed. comparator_offset_drift is
@@ -855,8 +914,8 @@ The timing of a reading is given below in CLK periods from EN rising.
 ==========================
 
 The analog supply current of one reported frame and its energy are given
-below at both rates (sensor_convert, whole circuit, sign-off run of section
-4). The static bias of the reference and the sensor dominates, so the
+below at both rates (sensor_convert, whole circuit, the earlier sign-off run
+at 0f1ba29 on schematics with the extracted comparator). The static bias of the reference and the sensor dominates, so the
 current hardly changes with the rate and the energy of one conversion falls
 tenfold at 100 kS/s. The comparator fires only in the ten trial periods of a
 frame.
@@ -1200,7 +1259,7 @@ reports. The transistors are noiseless, so each of their means is a whole
 code and the residual is known only to within one LSB: words 27 to 25 all read
 710, and the walk stopped at 24, which read 709. It was not run at the ss and
 ff corners on these circuits. The model column is model_trim at tt without
-mismatch in the sign-off run of section 4 (the row
+mismatch in the earlier sign-off run at 0f1ba29 (the row
 temperature_error_typical), which `make trim-model` reruns. Its tester writes
 each SUM as the nearest whole number to 64 expected codes under the
 comparator's noise, and the test-mode reading has the converter's own offset
@@ -1275,8 +1334,9 @@ absorb the other within each frame.
      - 11.53 / 11.51
      - 0.11 / 0.10
 
-The figures are from the whole-circuit frames of the sign-off run of section
-4 (sensor_convert and adc_testmode, schematics with the extracted comparator).
+The figures are from the whole-circuit frames of the earlier sign-off run at
+0f1ba29 (sensor_convert and adc_testmode, schematics with the extracted
+comparator).
 Mid-scale, and the sensor at tt and 27 C, were converted at 10 kS/s only. The charge of a frame hardly
 depends on the rate, so the average current is the net charge times the
 frame rate: at most 0.114 uA at 10 kS/s and 1.14 uA at 100 kS/s (ss_cold,
@@ -1298,13 +1358,12 @@ The curves below are made by `make datasheet-plots` from the run folders of
 the sign-off run of section 4.
 
 VBE of the typical part from the map, and the codes of whole-circuit
-conversions of the sensor at word 27 at each corner (schematics with the
-extracted comparator):
+conversions of the sensor at word 27 at each corner (extracted core):
 
 .. image:: vbe_code.png
 
 Bias current against the trim word at each corner, over its current at word
-27 (trim_range, schematic). The dashed lines are the specification's limits
+27 (trim_range, extracted). The dashed lines are the specification's limits
 at words 0 and 63:
 
 .. image:: trim_range.png
@@ -1325,10 +1384,77 @@ extracted):
 11 Layout
 =========
 
-The comparator core is drawn by layout/comparator.py (21.72 um by 38.67 um),
-with its input pair as a common-centroid quad of four fingers a side. It is
-free of DRC errors in KLayout's deck and Magic's full rules and matches its
-schematic in LVS. The rest of the block is not drawn yet.
+Every analog block is drawn by its own script in layout/ and is free of DRC
+errors in KLayout's deck and Magic's full rules, matches its schematic in LVS
+and has a LEF abstract that signoff's lef check reads. Every row of section 4
+simulates the netlists that Magic extracts from these layouts (capacitance
+only). The table below gives each block's size and the wiring capacitance of
+its extracted netlist from `signoff run` of the block's configuration at
+82aa0e0, and the row that the configuration holds on the block alone, at the
+worst of the specification's three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 28 14 16
+
+   * - Block
+     - Size, um
+     - Wiring, fF
+     - Row
+     - Limit
+     - Extracted
+   * - cap_dac
+     - 164.0 x 136.1
+     - 3,091
+     - DNL at the major carries, 30 mismatch samples a corner
+     - at most 0.5 LSB
+     - 0.155 LSB
+   * - pnp_sensor
+     - 94.0 x 48.1
+     - 921
+     - largest trim step
+     - at most 2 %
+     - 1.2658 %
+   * - reference
+     - 77.8 x 61.7
+     - 679
+     - start-up after a 1 us ramp, ss_cold
+     - at most 20 us
+     - 4.58 us
+   * - input_mux
+     - 9.4 x 10.9
+     - 14
+     - on-resistance over the input range, ss_cold
+     - at most 12 kOhm
+     - 8,970 Ohm
+   * - clock_gate
+     - 21.0 x 18.2
+     - 82
+     - delay of the gated clocks, ss_cold
+     - at most 2 ns
+     - 0.538 ns
+   * - comparator
+     - 21.7 x 40.3
+     - 164
+     - delay at 1 mV, ss_cold at 0 and 70 C
+     - at most 4 ns
+     - 2.232 ns
+
+The DAC's 1,024 units lie in a 32 x 32 common-centroid array inside a ring of
+dummy units, the sensor's trim legs are spread point symmetric about the
+centre of its 115-unit array, the reference's pair 1:4 and mirror are
+interdigitated with dummies, and the comparator's input quad has a p-tap ring
+of its own and vss shields against the clock tracks.
+
+.. image:: cap_dac_layout.png
+
+.. image:: pnp_sensor_layout.png
+
+.. image:: reference_layout.png
+
+.. image:: input_mux_layout.png
+
+.. image:: clock_gate_layout.png
 
 .. image:: comparator_layout.png
 
@@ -1337,9 +1463,9 @@ schematic in LVS. The rest of the block is not drawn yet.
 
 The items below are known and not covered by this datasheet's figures.
 
-- Only the comparator is drawn. The reference, the sensor, the mux, the DAC,
-  the clock gate and the routed SAR control are not yet placed in one layout,
-  so their figures come from schematics with estimated wire loads.
+- The blocks are drawn one by one. The macro with the routed SAR control,
+  its floorplan and its straps is not assembled, so wiring between the blocks
+  is not in any figure.
 - The model follows the converter offset through searches at the sensor's
   codes at 0, 30 and 70 C and at the test-mode code. Between nearby codes
   the offset moves by up to 0.1 mV (design note 8.8), which three searches
@@ -1350,7 +1476,8 @@ The items below are known and not covered by this datasheet's figures.
   (section 8).
 - The stretch rows temperature_error_body and
   temperature_error_avg16_body_stretch are missed, as section 4 says.
-- Antenna and density rules of the comparator layout were not run.
+- Density rules were not run on any block. Magic's antennacheck on each
+  flattened block printed no violation, and signoff checks neither.
 - The whole-circuit and comparator benches were not run again at the
   crossings on these circuits (the reference's short benches were), the sf
   and fs crossings and mismatch at the crossings were not run, and `make trim`
