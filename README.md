@@ -148,17 +148,18 @@ power and energy, the trim procedure and map, the load on the VREF pin and the
 main curves. `signoff run CONFIG` checks a whole configuration and prints its
 verdict, while `signoff sim CONFIG BENCH --corner C` runs one bench at one
 corner and prints its figures and rows, which is how single benches are run
-while designing. The tables below give every row of `.ci/run` on a clean
-clone of main at commit 0f1ba29 with an empty HOME on 2026-12-26 (signoff
-1.6c, ngspice-45), taken from the report.json of its `signoff run
-signoff/sensor.toml`. That ended in SIGNOFF PASS, with 50 of 50 items and 6 of
-6 planted faults, and signoff/comparator.toml in SIGNOFF PASS too. The
-macro's power-down rows run the SAR control's routed netlist as the kit's
-cell subcircuits. The source
-column says whether a figure comes from the model, the extracted comparator or
-schematics alone. A whole-circuit row runs the schematics of the other five
-blocks with the extracted comparator. The rows of the specification are
-these:
+while designing. The tables below give every row of `signoff run
+signoff/sensor.toml` at commit f64bf4b on 2026-12-26 (signoff 1.6c,
+ngspice-45) in a working copy, taken from its report.json, beside the same row
+on the blocks' schematics from `signoff sim signoff/sensor.toml` with
+--schematic on the same circuits. In the extracted column every analog block
+is simulated from the netlist that Magic extracts from its layout
+(capacitance only), and in the schematic column from spice/. The run ended in
+SIGNOFF PASS, with 50 of 50 items and 6 of 6 planted faults, and each block's
+own configuration in SIGNOFF PASS too. The macro's power-down rows run the
+SAR control's routed netlist as the kit's cell subcircuits. The source column
+says whether a figure comes from transistors, the model or the logic. The
+rows of the specification are these:
 
 | Row | Limit | Extracted | Where | Schematic | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -222,7 +223,8 @@ The rows of the project's own are these:
 | comparator_offset_hot | at most 12 mV | 2.9936 mV | tt | 2.9844 mV | tt | transistors, mismatch | met |
 | comparator_offset_drift (stretch) | within 0.358 mV | 0.30156 mV | tt (mean plus 3 sigma) | -0.30233 mV | tt (mean less 3 sigma) | transistors, mismatch | met |
 
-The modes' figures of the same run are summarised below. doc/datasheet.rst,
+The modes' figures of the earlier sign-off run at 0f1ba29, on schematics
+with the extracted comparator, are summarised below. doc/datasheet.rst,
 sections 6 and 7, gives them in full.
 
 | Figure | tt | ss_cold | ff_hot | Source |
@@ -272,61 +274,52 @@ control, the 100 kS/s conversions and the sign-off's CPU time.
 
 The return ratio of the beta-multiplier loop (reference_loop_gain) is taken by
 benches/ref_loop.sp, which holds pbias at its operating point and steps it by
-2 mV either side. The change of the current that the loop sinks from pbias over
-the change of the diode side's own current, read through its cascodes, is the
-return ratio. It lies between 0.441 and 0.447 at every corner at 0 C and 70 C,
-close to 1/(1 + ln 4) = 0.42 of a weak-inversion pair of ratio 4, so the
-operating point is stable. That the zero-current state is left after the
+2 mV either side, once with ngate free and once with ngate held as well. The
+slope of the holding source's current is gsink - gdiode in the first sweep
+and -gdiode in the second, where the loop's return is stopped, and the ratio
+gsink/gdiode is the return ratio (design note 15.5). It lies between 0.435
+and 0.440 at every corner at 0 C and 70 C, close to 1/(1 + ln 4) = 0.42 of a
+weak-inversion pair of ratio 4, so the operating point is stable. That the zero-current state is left after the
 supply ramp, and after EN rises, is shown by reference_startup and wake_time,
 which settle against the conducting-state current, and under mismatch by
 reference_startup_mismatch and wake_time_mismatch.
 
-The comparator rows moved as follows when the drawn comparator replaced its
-schematic, and when CX and CY were drawn at 15 fF in place of 25 fF. The
-schematic figures are those of the clean-clone run of the schematic before
-the comparator was drawn, and the offsets at 0 C and 70 C are from `signoff
-sim signoff/sensor.toml comp_offset --corner tt -j 3` on the schematic. The
-first extracted column is the first clean-clone run of the drawn comparator,
-on the uncascoded reference, and the second is the run above. The wiring adds
-about 13 fF to X and Y and 14 fF to LA and LB, which lowers the preamplifier
-gain and slows the latch. Design note 5.7 gives why CX and CY were made
-smaller, and note 5.6 the earlier trade-off.
+The rows that moved on extraction are these. The comparator's delay grew from
+0.61 to 2.23 ns at ss_cold, because the wiring adds about 13 fF to x and y and
+14 fF to la and lb and the vss shields of design note 5.8 add more, which
+lowers the preamplifier's gain and slows the latch. Its noise fell from 0.365
+to 0.304 mV with the same load. The reference's start-up and the wake grew
+by 0.5 to 1 us, because the sensor's dummy mirror devices and the wiring load
+pbias: reference_startup from 3.96 to 4.74 us and wake_time from 4.42 to 4.94
+us at ss_cold. The conversion rows count the converter's systematic offset,
+which model_trim gives at tt and 30 C as -1.45 mV on the schematics and -1.23
+mV extracted, with the top plate's attenuation at 0.999 and 0.980 (the
+schematics no longer carry an estimated wire load), so codes moved by one
+across a transition: sensor_conversion_typical reads 0.83 LSB against 1.83
+LSB. The temperature error after trim fell from 1.33 to 1.14 C, and the
+comparator's noise in an averaged reading from 0.049 to 0.042 C. Every other
+row moved by less than 1% or its sampling spread. The comparator's own
+offset without mismatch is 0.073 mV at tt (design note 5.8).
 
-| Row | Schematic, 25 fF | Extracted, 25 fF | Extracted, 15 fF |
-|---|---|---|---|
-| comparator_delay | 0.50171 ns | 1.4961 ns | 2.1509 ns |
-| comparator_offset | 2.7394 mV | 4.304 mV | 3.019 mV |
-| comparator_noise | 0.35422 mV | 0.30409 mV | 0.30558 mV |
-| comparator_offset_cold, comparator_offset_hot | 2.7287 mV, 2.7577 mV | 4.2837 mV, 4.3359 mV | 3.0205 mV, 3.02 mV |
-| comparator_offset_drift, 3 sigma about the mean | -0.338 mV (mean less 3 sigma) | 0.40969 mV (mean plus 3 sigma) | -0.24249 mV (mean less 3 sigma) |
-| sensor_conversion_corners | 1.8062 LSB | 2.1482 LSB | 2.4381 LSB |
-| sensor_conversion_typical | 1.5976 LSB | 1.5781 LSB | 1.8919 LSB |
-| supply_current | 4.4883 uA | 4.5113 uA | 4.6171 uA |
-
-The conversion rows count the converter's systematic offset, which the smaller
-CX and CY moved from -1.648 to -1.802 mV at tt and 30 C (model_trim's typical
-run before the change, `signoff sim signoff/sensor.toml model_trim --corner tt
---samples 0 -j 1`, and model_vbe in the run above, which gives -1.86 to
--2.09 mV at ff_hot). Codes at ff_hot moved by one, so
-sensor_conversion_corners and testmode_conversion read 2.44 and 2.5 LSB there
-(2.28 and 1.5 LSB in the sign-off run at cbc3680). The trim removes that
-offset, and the mismatch offset, whose move with the supply the trim cannot
-follow, fell by 30%.
-
-Seven planted faults, each a patch applied to a copy, turned a passing item
-into a failing one in that run: trim_legs_swapped (trim_step),
-startup_leg_open (reference_startup), keep_rule_inverted (logic_bench),
-pnp_device_small (temperature_error_typical), startup_switch_inverted
-(wake_time) and clock_gate_always_on (macro_power_down_current) in
-signoff/sensor.toml, and quad_finger_on_inn (lvs) in
-signoff/comparator.toml. pnp_device_small types the sensing transistor as
-pnp_05v5_W0p68L0p68, whose VBE lies beyond the trim's reach, so the procedure
+Nine planted faults, each a patch applied to a copy, turned a passing item
+into a failing one: trim_legs_swapped (trim_step), startup_leg_open
+(reference_startup), keep_rule_inverted (logic_bench), pnp_device_small
+(temperature_error_typical), startup_switch_inverted (wake_time) and
+clock_gate_always_on (macro_power_down_current) in signoff/sensor.toml, and
+in the blocks' own configurations quad_finger_on_inn (a quad finger's gate on
+inn, comparator), array_legs_swapped (the 16- and 32-unit legs' quotas
+exchanged, pnp_sensor) and dac_unit_on_wrong_bit (a unit of bit 5 on the bit
+4 track, cap_dac), each caught by lvs. The four faults of the reference and
+the sensor make the same slip in the schematic and in the drawing script, so
+LVS still matches and the row catches it on the extracted block (design note
+15.7). pnp_device_small draws the kit's small pnp_05v5_W0p68L0p68 as the
+sensing transistor, whose VBE lies beyond the trim's reach, so the procedure
 rejects the part and the model reads about 40 C of error after trim.
 startup_switch_inverted puts the series switch of the reference's start-up
 leg on the inverted enable, so the leg is open while EN is high and the
 reference never wakes. clock_gate_always_on ties the enable of the SAR
 control's clock gate high in the RTL and in the committed routed netlist, so
-every register is clocked with EN low. pytest passed 319 cases with 6
+every register is clocked with EN low. pytest passed 320 cases with 6
 expected failures, each a listed miss with its reason: the trim slope case of
 design note 9.2 for a part 9 LSB low, four trim cases whose tolerances are
 finer than a SUM of 64 frames reads (about 1/128 LSB), which exact cases on
