@@ -4,7 +4,7 @@
 
 import sys
 
-from sky130 import PAD, SD, STRIP, VIA_M, Canvas
+from sky130 import PAD, PITCH, SD, STRIP, TRACK, VIA_M, Canvas
 
 canvas = Canvas("cap_dac")
 box, square, label, via1 = canvas.box, canvas.square, canvas.label, canvas.via1
@@ -214,8 +214,6 @@ label("met5", "top", origin(0, SIDE // 2)[0], bus_y)
 # neighbours share a rail. Nets from outside the band come down met1 buses on
 # the left; a band's outputs meet on met1 columns on its right.
 
-TRACK = 0.26
-PITCH = 0.42
 tracks = {}        # (net, y) -> x of its vias and ends
 band_only = set()  # (net, y) of tracks that stay in their band
 rails = {}         # (net, y) -> [tap kind, x1, x2]

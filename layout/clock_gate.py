@@ -9,10 +9,8 @@
 
 import sys
 
-from sky130 import PAD, STRIP, VIA_M, Canvas
+from sky130 import PAD, PITCH, STRIP, TRACK, VIA_M, Canvas
 
-PITCH = 0.42    # met2 track pitch
-TRACK = 0.26    # met2 track height
 SD    = 0.40    # source/drain length, spaces the 0.15 um gates' heads
 GAP   = 0.70    # between diffusion pieces
 

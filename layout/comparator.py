@@ -10,10 +10,8 @@
 
 import sys
 
-from sky130 import PAD, SD, STRIP, VIA_M, Canvas, column, nm
+from sky130 import PAD, PITCH, SD, STRIP, TRACK, VIA_M, Canvas, Wiring, column, nm
 
-PITCH  = 0.42    # met2 track pitch
-TRACK  = 0.26    # met2 track height
 
 canvas = Canvas("comparator")
 box, square, label, via1, via_up = (canvas.box, canvas.square, canvas.label,
@@ -24,23 +22,8 @@ box, square, label, via1, via_up = (canvas.box, canvas.square, canvas.label,
 # Wiring
 # ==============================================================================
 
-tracks = {}        # (net, y) -> x of its vias
-rail_levels = {}   # (net, y) -> [tap kind, x1, x2]
-
-
-def stub(net, x, y_from, y_to):
-    """met1 from a device strip to the track or rail of its net.
-
-    A stub onto a rail ends on the tap's met1 and needs no via of its own.
-    """
-    if (net, y_to) in rail_levels:
-        end = y_to - 0.145 if y_to < y_from else y_to + 0.145
-        box("met1", x - STRIP / 2, y_from, x + STRIP / 2, end)
-        return
-    end = y_to - VIA_M if y_to < y_from else y_to + VIA_M
-    box("met1", x - STRIP / 2, y_from, x + STRIP / 2, end)
-    via1(x, y_to)
-    tracks.setdefault((net, y_to), set()).add(x)
+wiring = Wiring(canvas)
+tracks, rail_levels, stub = wiring.tracks, wiring.rails, wiring.stub
 
 
 # ==============================================================================
@@ -66,9 +49,6 @@ def device(kind, xc, edge, up, w, l, left, gate, right, sd_track, gate_track):
     """One finger centred at xc."""
     mos(kind, xc - l / 2 - SD, edge, up, w, l, [gate], [left, right],
         sd_track, gate_track)
-
-
-tap_strip = canvas.tap_strip
 
 
 # ==============================================================================
@@ -264,8 +244,7 @@ for k, (left, right) in enumerate([("inp", "inn"), ("x", "y"), ("p", "q"),
     columns.setdefault(right, []).append(5.9 + k * 0.4)
 
 
-def levels_of(net):
-    return sorted({level for name, level in list(tracks) + list(rail_levels) if name == net})
+levels_of = wiring.levels_of
 
 
 # A column spans the levels of its partner too, so that x and y, for
@@ -283,10 +262,7 @@ for net, places in columns.items():
 # Tracks, rails and wells
 # ==============================================================================
 
-for (net, level), (tap, tap1, tap2) in rail_levels.items():
-    tap_strip(tap, tap1, tap2, level)
-    xs = tracks.get((net, level), set()) | {tap1, tap2}
-    box("met2", min(xs) - VIA_M, level - 0.15, max(xs) + VIA_M, level + 0.15)
+wiring.draw_rails()
 # A common net's track alone on its level is drawn symmetric about the axis,
 # so that its coupling to the A-side and B-side nets beside it is the same.
 # A-side and B-side tracks are mirror images of each other already.

@@ -10,13 +10,7 @@
 
 import sys
 
-from sky130 import PAD, SD, STRIP, VIA_M, Canvas
-
-PITCH = 0.42    # met2 track pitch
-TRACK = 0.26    # met2 track height
-RAIL_GAP = 0.55    # rail centre to the nearest track
-EDGE_GAP = 0.45    # last source/drain track to the diffusion
-GATE_GAP = PAD + 0.1    # diffusion to the first gate track
+from sky130 import EDGE_GAP, GATE_GAP, PITCH, RAIL_GAP, SD, TRACK, Canvas, Wiring
 
 canvas = Canvas("input_mux")
 box, label, via1 = canvas.box, canvas.label, canvas.via1
@@ -25,20 +19,8 @@ box, label, via1 = canvas.box, canvas.label, canvas.via1
 # Wiring
 # ==============================================================================
 
-tracks = {}    # (net, y) -> x of its vias
-rails = {}     # (net, y) -> [tap kind, x1, x2]
-
-
-def stub(net, x, y_from, y_to):
-    """met1 from a device strip or head to the track or rail of its net."""
-    if (net, y_to) in rails:
-        end = y_to - 0.145 if y_to < y_from else y_to + 0.145
-        box("met1", x - STRIP / 2, y_from, x + STRIP / 2, end)
-        return
-    end = y_to - VIA_M if y_to < y_from else y_to + VIA_M
-    box("met1", x - STRIP / 2, y_from, x + STRIP / 2, end)
-    via1(x, y_to)
-    tracks.setdefault((net, y_to), set()).add(x)
+wiring = Wiring(canvas)
+tracks, rails, stub = wiring.tracks, wiring.rails, wiring.stub
 
 
 def row(kind, edge, up, devices, sd_level, gate_level):
@@ -104,17 +86,9 @@ inner_right = max(x2 for tap, x1, x2 in rails.values()) + 0.6
 columns = {net: inner_left - k * 0.4 for k, net in enumerate(LEFT)}
 columns.update({net: inner_right + k * 0.4 for k, net in enumerate(RIGHT)})
 
-
-def levels_of(net):
-    return sorted({level for name, level in list(tracks) + list(rails) if name == net})
-
-
+levels_of = wiring.levels_of
 for net, x in columns.items():
-    levels = levels_of(net)
-    box("met1", x - STRIP / 2, levels[0] - VIA_M, x + STRIP / 2, levels[-1] + VIA_M)
-    for level in levels:
-        via1(x, level)
-        tracks.setdefault((net, level), set()).add(x)
+    wiring.join(net, x)
 
 # vbe and vforce leave at the two sides, at equal length from the axis
 edge_x = max(-min(columns.values()), max(columns.values())) + 0.3
@@ -125,13 +99,8 @@ tracks[("vforce", middle["vforce"])].add(edge_x)
 # Tracks, rails and well
 # ==============================================================================
 
-for (net, level), (tap, x1, x2) in rails.items():
-    canvas.tap_strip(tap, x1, x2, level)
-    xs = tracks.get((net, level), set()) | {x1, x2}
-    box("met2", min(xs) - VIA_M, level - 0.15, max(xs) + VIA_M, level + 0.15)
-for (net, level), xs in tracks.items():
-    if (net, level) not in rails:
-        box("met2", min(xs) - VIA_M, level - TRACK / 2, max(xs) + VIA_M, level + TRACK / 2)
+wiring.draw_rails()
+wiring.draw_tracks(TRACK)
 
 box("nwell", -1.6, edge_p - 0.6, INVERTER_X + 0.44 + 1.3, vdd_y + 0.6)
 

@@ -29,6 +29,13 @@ PAD    = 0.40    # gate contact centre beyond the diffusion
 STRIP  = 0.26    # met1 strip and stub width
 VIA_M  = 0.16    # via1 centre to the end of either metal
 
+# channels of met2 tracks beside a row of devices
+PITCH    = 0.42          # met2 track pitch
+TRACK    = 0.26          # met2 track height
+RAIL_GAP = 0.55          # rail centre to the nearest track
+EDGE_GAP = 0.45          # last source/drain track to the diffusion
+GATE_GAP = PAD + 0.1     # diffusion to the first gate track
+
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
 
@@ -260,3 +267,62 @@ class Canvas:
             local_box("mcon", xg - 0.085, w + PAD - 0.085, xg + 0.085, w + PAD + 0.085)
             heads.append((net, xg, y(w + PAD - 0.145)))
         return length, strips, heads
+
+
+# ==============================================================================
+# Tracks and rails
+# ==============================================================================
+
+class Wiring:
+    """met2 tracks and tap rails that vertical met1 stubs end on.
+
+    tracks maps (net, y) to the x of the vias on that track, and rails maps
+    (net, y) to [tap kind, x1, x2]. The cell script draws both once every
+    stub is placed.
+    """
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.tracks = {}
+        self.rails = {}
+
+    def stub(self, net, x, y_from, y_to):
+        """met1 from a device strip or head to the track or rail of its net.
+
+        A stub onto a rail ends on the tap's met1 and needs no via of its own.
+        """
+        if (net, y_to) in self.rails:
+            end = y_to - 0.145 if y_to < y_from else y_to + 0.145
+            self.canvas.box("met1", x - STRIP / 2, y_from, x + STRIP / 2, end)
+            return
+        end = y_to - VIA_M if y_to < y_from else y_to + VIA_M
+        self.canvas.box("met1", x - STRIP / 2, y_from, x + STRIP / 2, end)
+        self.canvas.via1(x, y_to)
+        self.tracks.setdefault((net, y_to), set()).add(x)
+
+    def levels_of(self, net):
+        return sorted({level for name, level in list(self.tracks) + list(self.rails)
+                       if name == net})
+
+    def join(self, net, x):
+        """A met1 column at x through every level of the net."""
+        levels = self.levels_of(net)
+        self.canvas.box("met1", x - STRIP / 2, levels[0] - VIA_M, x + STRIP / 2, levels[-1] + VIA_M)
+        for level in levels:
+            self.canvas.via1(x, level)
+            self.tracks.setdefault((net, level), set()).add(x)
+
+    def draw_rails(self):
+        """Each rail's tap strip with its met2 over every via."""
+        for (net, level), (tap, x1, x2) in self.rails.items():
+            self.canvas.tap_strip(tap, x1, x2, level)
+            xs = self.tracks.get((net, level), set()) | {x1, x2}
+            self.canvas.box("met2", min(xs) - VIA_M, level - 0.15, max(xs) + VIA_M, level + 0.15)
+
+    def draw_tracks(self, height):
+        """Each track that is not a rail, from its first via to its last."""
+        for (net, level), xs in self.tracks.items():
+            if (net, level) not in self.rails:
+                self.canvas.box("met2", min(xs) - VIA_M, level - height / 2,
+                                max(xs) + VIA_M, level + height / 2)
+
