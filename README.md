@@ -124,8 +124,7 @@ corners on the same circuits.
 
 The mux's limit allows vin to settle to a quarter of an LSB in the 3.125 us
 sampling phase at 100 kS/s through the sensor's source resistance (kT/q over
-0.7 of the word-0 current at ss_cold, 20.5 kOhm) into the DAC's 11.5 pF. The
-clock gate's row is of the project's own. Of the DAC's wiring, about 654 fF
+0.7 of the word-0 current at ss_cold, 20.5 kOhm) into the DAC's 11.5 pF. Of the DAC's wiring, about 654 fF
 is coupling between the plates that Magic extracts beside the kit's MIM model,
 0.64 fF a unit, which scales every bit alike, and 232 fF lies between the top
 plate and vss, against the schematic's former estimate of 150 fF. The DAC's
