@@ -328,8 +328,9 @@ the routed netlist. The findings and what covers each are listed below.
      - serious
      - The sensor stays written unit by unit. The CPU time of the end state
        counts the sensor's units as they will be extracted.
-     - the CPU table of the end state in design note 14.9, and LVS of the
-       drawn sensor, which belongs to the drawn core
+     - the CPU table of the end state in design note 14.9, and
+       signoff/pnp_sensor.toml, whose LVS matches the 115 units drawn and
+       extracted one by one; every sensor row runs on that extracted netlist
    * - R22
      - At 200 minutes of CPU for today's rows, the model's repairs, the drawn
        core and the assembled macro left no room within the budget.
