@@ -39,11 +39,16 @@ LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/sky130.py layout/render.
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 LAYER_PROPS   = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/extracted_reduced/pnp_sensor.spice
 
 build/layout/%.gds: layout/%.py layout/sky130.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@ build/layout/$*.lef
+
+# The sensor's rows simulate Magic's netlist without its couplings under
+# 0.1 fF (design note 15.14).
+build/extracted_reduced/%.spice: build/layout/%.gds scripts/extract_reduced.py spice/%.spice
+	$(PYTHON) scripts/extract_reduced.py $* $< $@ 0.1
 
 layout-png: $(LAYOUT_GDS) layout/render.py
 	for cell in $(LAYOUT_CELLS); do \

@@ -976,3 +976,20 @@ the noiseless transient never left it. The extracted comparator's asymmetry
 had settled it. The analog deck now starts from the decision 0, the level that
 the logic deck holds, which gave 339.6 nA at ff_hot on both netlists.
 
+15.14 The sensor's couplings took a third of a whole-circuit run
+----------------------------------------------------------------
+The first clean-clone `.ci/run` on the extracted core took 202 min 56 s of
+user and 3 min 10 s of system CPU time, against 200. Magic's netlist of
+pnp_sensor holds 1,600 capacitors, 1,543 of them couplings under 0.1 fF
+between the units' inner nodes and the plate and strap nets, 52 of its 921 fF,
+and ngspice loads each of them at every iteration. A whole-circuit run at tt
+took 78 s with them and 51 s without any of the sensor's capacitors (ngspice
+alone, one run each on an idle machine, whose speed varied by up to a third
+between repeats). The sensor's rows now simulate Magic's netlist of the drawn
+sensor with couplings under 0.1 fF left out (scripts/extract_reduced.py, `make
+layout`), which signoff checks against the schematic like its own extraction.
+At tt sensor_convert gave the same code and error, trim_range the same
+figures, and at ss_cold and ff_hot reference_startup 4.739 us against 4.736
+us, wake_time 4.934 us against 4.936 us and supply_shift the same figure. The
+sensor's own configuration keeps Magic's whole netlist.
+
