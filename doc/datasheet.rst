@@ -1388,7 +1388,7 @@ Every analog block is drawn by its own script in layout/ and is free of DRC
 errors in KLayout's deck and Magic's full rules, matches its schematic in LVS
 and has a LEF abstract that signoff's lef check reads. Every row of section 4
 simulates the netlists that Magic extracts from these layouts (capacitance
-only). The table below gives each block's size and the wiring capacitance of
+only), the sensor's without its couplings under 0.1 fF. The table below gives each block's size and the wiring capacitance of
 its extracted netlist from `signoff run` of the block's configuration at
 82aa0e0, and the row that the configuration holds on the block alone, at the
 worst of the specification's three corners.

@@ -79,7 +79,10 @@ and Magic's full rules, an LVS match and a LEF that is true of its layout, and
 checks one row on the extracted block alone at the three corners of the
 specification. In signoff/sensor.toml every block has its layout key, so every
 row, the model's block runs included, simulates the netlists that Magic
-extracts (capacitance only). The drawings are these:
+extracts (capacitance only). The sensor's netlist leaves out its couplings
+under 0.1 fF, 1,543 of its 1,600 capacitors and 52 of its 921 fF, which took
+a third of each whole-circuit run and move no row (design note 15.14). The
+drawings are these:
 
 - cap_dac: 1,024 MIM units of 2.2 um in a 32 x 32 common-centroid array, bits 9
   to 6 in whole rows spread about the centre and the small bits in the two
