@@ -159,14 +159,17 @@ capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and capacitors).
 ============================
 
 Every row below was measured on the extracted core by `signoff run
-signoff/sensor.toml` at commit f64bf4b on 2026-12-26 (signoff 1.6c, ngspice-45),
-the sign-off run of this datasheet, in which every analog block is simulated
-from the netlist that Magic extracts from its layout (capacitance only). It
+signoff/sensor.toml` in one run of `.ci/run` on a clean clone of the project
+at commit 0c98e38 on 2026-12-26 (signoff 1.6c, ngspice-45), the sign-off run of
+this datasheet, in which every analog block is simulated from the netlist that
+Magic extracts from its layout (capacitance only, the sensor's without its
+couplings under 0.1 fF). It
 ended in SIGNOFF PASS with 50 of 50 items and 6 of 6 planted faults caught.
 Each figure is the worst over the corners of section 3, and over the
 temperatures, inputs, clock rates and mismatch samples that the row names.
 The schematic column gives the same row on the blocks' schematics, from
-`signoff sim signoff/sensor.toml` with --schematic on the same circuits, and
+`signoff sim signoff/sensor.toml` with --schematic on the same circuits at
+f64bf4b, and
 the source column says whether a figure comes from transistors, the model or
 the logic. Sections 5 to 9 give the figures of the earlier sign-off run at
 0f1ba29, on schematics with the extracted comparator, where they name no
@@ -256,7 +259,7 @@ other run. The rows of the specification are given first.
    * - reference_startup
      - Reference settling after 1 us and 1 ms supply ramps
      - at most 20 us
-     - 4.7359 us
+     - 4.7387 us
      - ss_cold 1 us ramp
      - 3.9641 us, ss_cold 1 us ramp
      - transistors
@@ -349,7 +352,7 @@ leave out.
    * - reference_loop_gain
      - Return ratio of the reference loop at 0 C and 70 C
      - at most 1
-     - 0.44012
+     - 0.44013
      - ff_hot 0 C
      - 0.44012, ff_hot 0 C
      - transistors
@@ -384,7 +387,7 @@ leave out.
    * - sensor_conversion_fast
      - Conversion of the sensor VBE at 0 C and 70 C, 100 kS/s
      - at most 3 LSB
-     - 1.7065 LSB
+     - 1.7067 LSB
      - ss_cold 100 kS/s 70 C
      - 2.2564 LSB, ff_hot 100 kS/s 0 C
      - transistors
@@ -398,35 +401,35 @@ leave out.
    * - power_down_current
      - Analog supply with EN low, clocks running, typical
      - at most 100 nA
-     - 3.8111 nA
+     - 3.8135 nA
      - tt 10 kS/s
      - 3.851 nA, tt 10 kS/s
      - transistors
    * - power_down_current_corners
      - Analog supply with EN low, clocks running
      - at most 500 nA
-     - 319.94 nA
+     - 319.95 nA
      - ff_hot 10 kS/s
      - 319.95 nA, ff_hot 10 kS/s
      - transistors
    * - wake_time
      - Wake from EN to PNP current within 2% and vbe within 0.25 LSB
      - at most 20 us
-     - 4.9359 us
+     - 4.936 us
      - ss_cold
      - 4.4215 us, ss_cold
      - transistors
    * - wake_conversion
      - Second frame after EN rises, 10 kS/s
      - at most 3 LSB
-     - 1.4665 LSB
+     - 1.4666 LSB
      - ss_cold 10 kS/s
      - 1.8289 LSB, tt 10 kS/s
      - transistors
    * - wake_conversion_fast
      - Second frame after EN rises, 100 kS/s
      - at most 3 LSB
-     - 1.5769 LSB
+     - 1.5778 LSB
      - ss_cold 100 kS/s
      - 1.8285 LSB, tt 100 kS/s
      - transistors
@@ -545,14 +548,14 @@ leave out.
    * - reference_startup_mismatch
      - Reference settling after a 1 us ramp, 30 samples
      - at most 20 us
-     - 5.0886 us
+     - 5.1071 us
      - ss_cold 1 us ramp sample 13
      - 4.0815 us, ss_cold 1 us ramp sample 14
      - transistors, mismatch
    * - wake_time_mismatch
      - Wake time, 30 samples
      - at most 20 us
-     - 5.3622 us
+     - 5.3483 us
      - ss_cold sample 13
      - 4.5372 us, ss_cold sample 14
      - transistors, mismatch
@@ -1388,9 +1391,10 @@ Every analog block is drawn by its own script in layout/ and is free of DRC
 errors in KLayout's deck and Magic's full rules, matches its schematic in LVS
 and has a LEF abstract that signoff's lef check reads. Every row of section 4
 simulates the netlists that Magic extracts from these layouts (capacitance
-only), the sensor's without its couplings under 0.1 fF. The table below gives each block's size and the wiring capacitance of
-its extracted netlist from `signoff run` of the block's configuration at
-82aa0e0, and the row that the configuration holds on the block alone, at the
+only), the sensor's without its couplings under 0.1 fF. The table below
+gives each block's size and the wiring capacitance of its extracted netlist
+from `signoff run` of the block's configuration in the run of section 4, and
+the row that the configuration holds on the block alone, at the
 worst of the specification's three corners.
 
 .. list-table::

@@ -992,4 +992,7 @@ At tt sensor_convert gave the same code and error, trim_range the same
 figures, and at ss_cold and ff_hot reference_startup 4.739 us against 4.736
 us, wake_time 4.934 us against 4.936 us and supply_shift the same figure. The
 sensor's own configuration keeps Magic's whole netlist.
+The clean-clone `.ci/run` at 0c98e38 then took 187 min 12 s of user and 3 min
+7 s of system CPU time, and its rows differ from the run with the whole
+netlist by at most 0.4% (README section 4).
 

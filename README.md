@@ -111,8 +111,9 @@ drawings are these:
 
 The table below gives each block's size, the wiring capacitance of its
 extracted netlist, the CPU time of Magic's extraction and its own row, from
-`signoff run` of each configuration at 82aa0e0 on 2026-12-26 (the extraction
-times, user and system CPU, from one `signoff extract` each at 748c642). The
+`signoff run` of each configuration in the `.ci/run` of section 4 at 0c98e38
+(the extraction times, user and system CPU, from one `signoff extract` each
+at 748c642, whose layouts are the same). The
 schematic column is `signoff sim CONFIG BENCH --schematic` at the row's
 corners on the same circuits.
 
@@ -150,13 +151,15 @@ power and energy, the trim procedure and map, the load on the VREF pin and the
 main curves. `signoff run CONFIG` checks a whole configuration and prints its
 verdict, while `signoff sim CONFIG BENCH --corner C` runs one bench at one
 corner and prints its figures and rows, which is how single benches are run
-while designing. The tables below give every row of `signoff run
-signoff/sensor.toml` at commit f64bf4b on 2026-12-26 (signoff 1.6c,
-ngspice-45) in a working copy, taken from its report.json, beside the same row
-on the blocks' schematics from `signoff sim signoff/sensor.toml` with
---schematic on the same circuits. In the extracted column every analog block
-is simulated from the netlist that Magic extracts from its layout
-(capacitance only), and in the schematic column from spice/. The run ended in
+while designing. The tables below give every row of `.ci/run` on a clean
+clone of main at commit 0c98e38 with an empty HOME on 2026-12-26 (signoff
+1.6c, ngspice-45), taken from the report.json of its `signoff run
+signoff/sensor.toml`, beside the same row on the blocks' schematics from
+`signoff sim signoff/sensor.toml` with --schematic on the circuits of f64bf4b,
+which are the same. In the extracted column every analog block is simulated
+from the netlist that Magic extracts from its layout (capacitance only, the
+sensor's without its couplings under 0.1 fF), and in the schematic column
+from spice/. The run ended in
 SIGNOFF PASS, with 50 of 50 items and 6 of 6 planted faults, and each block's
 own configuration in SIGNOFF PASS too. The macro's power-down rows run the
 SAR control's routed netlist as the kit's cell subcircuits. The source column
@@ -175,7 +178,7 @@ rows of the specification are these:
 | trim_range_low | at most 0.72 | 0.6583 | ff_hot | 0.6583 | ff_hot | transistors | met |
 | trim_range_high | at least 1.38 | 1.4556 | ss_cold | 1.4556 | ss_cold | transistors | met |
 | trim_step | at most 2 % | 1.2658 % | ff_hot | 1.2658 % | ff_hot | transistors | met |
-| reference_startup | at most 20 us | 4.7359 us | ss_cold 1 us ramp | 3.9641 us | ss_cold 1 us ramp | transistors | met |
+| reference_startup | at most 20 us | 4.7387 us | ss_cold 1 us ramp | 3.9641 us | ss_cold 1 us ramp | transistors | met |
 | model_agreement | at most 2 LSB | 0 LSB | tt | 0 LSB | tt | model against transistors | met |
 | temperature_error | at most 2.5 C | 1.1354 C | tt sample 7 | 1.3302 C | tt sample 7 | model | met |
 | temperature_error_body (stretch) | at most 1 C | 1.0641 C | ff_hot sample 4 | 1.1207 C | ff_hot sample 3 | model | missed, printed only |
@@ -191,18 +194,18 @@ The rows of the project's own are these:
 
 | Row | Limit | Extracted | Where | Schematic | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| reference_loop_gain | at most 1 | 0.44012 | ff_hot 0 C | 0.44012 | ff_hot 0 C | transistors | met |
+| reference_loop_gain | at most 1 | 0.44013 | ff_hot 0 C | 0.44012 | ff_hot 0 C | transistors | met |
 | supply_shift | at most 0.1 mV | 0.012085 mV | ff_hot | 0.012685 mV | ff_hot | transistors | met |
 | trim_range_low_margin | at most 0.6984 | 0.6583 | ff_hot | 0.6583 | ff_hot | transistors | met |
 | trim_range_high_margin | at least 1.4214 | 1.4556 | ss_cold | 1.4556 | ss_cold | transistors | met |
 | trim_monotonic | 0 | 0 | tt | 0 | tt | transistors | met |
-| sensor_conversion_fast | at most 3 LSB | 1.7065 LSB | ss_cold 100 kS/s 70 C | 2.2564 LSB | ff_hot 100 kS/s 0 C | transistors | met |
+| sensor_conversion_fast | at most 3 LSB | 1.7067 LSB | ss_cold 100 kS/s 70 C | 2.2564 LSB | ff_hot 100 kS/s 0 C | transistors | met |
 | testmode_conversion_fast | at most 3 LSB | 1.5 LSB | tt 100 kS/s 0.75 VREF | 1.5 LSB | tt 100 kS/s 0.75 VREF | transistors | met |
-| power_down_current | at most 100 nA | 3.8111 nA | tt 10 kS/s | 3.851 nA | tt 10 kS/s | transistors | met |
-| power_down_current_corners | at most 500 nA | 319.94 nA | ff_hot 10 kS/s | 319.95 nA | ff_hot 10 kS/s | transistors | met |
-| wake_time | at most 20 us | 4.9359 us | ss_cold | 4.4215 us | ss_cold | transistors | met |
-| wake_conversion | at most 3 LSB | 1.4665 LSB | ss_cold 10 kS/s | 1.8289 LSB | tt 10 kS/s | transistors | met |
-| wake_conversion_fast | at most 3 LSB | 1.5769 LSB | ss_cold 100 kS/s | 1.8285 LSB | tt 100 kS/s | transistors | met |
+| power_down_current | at most 100 nA | 3.8135 nA | tt 10 kS/s | 3.851 nA | tt 10 kS/s | transistors | met |
+| power_down_current_corners | at most 500 nA | 319.95 nA | ff_hot 10 kS/s | 319.95 nA | ff_hot 10 kS/s | transistors | met |
+| wake_time | at most 20 us | 4.936 us | ss_cold | 4.4215 us | ss_cold | transistors | met |
+| wake_conversion | at most 3 LSB | 1.4666 LSB | ss_cold 10 kS/s | 1.8289 LSB | tt 10 kS/s | transistors | met |
+| wake_conversion_fast | at most 3 LSB | 1.5778 LSB | ss_cold 100 kS/s | 1.8285 LSB | tt 100 kS/s | transistors | met |
 | wake_dropped_frame | 0 | 0 | tt 10 kS/s | 0 | tt 10 kS/s | transistors | met |
 | logic_leakage | at most 20 nA | 1.1384 nA | tt | same |  | routed netlist | met |
 | macro_power_down_current | at most 100 nA | 12.555 nA | tt | 12.554 nA | tt | transistors, routed netlist as kit cells | met |
@@ -219,8 +222,8 @@ The rows of the project's own are these:
 | trim_monotonic_mismatch | 0 | 0 | tt sample 1 | 0 | tt sample 1 | transistors, mismatch | met |
 | trim_range_low_margin_mismatch | at most 0.6984 | 0.66107 | tt sample 8 | 0.66175 | tt sample 22 | transistors, mismatch | met |
 | trim_range_high_margin_mismatch | at least 1.4214 | 1.451 | tt sample 19 | 1.4513 | tt sample 29 | transistors, mismatch | met |
-| reference_startup_mismatch | at most 20 us | 5.0886 us | ss_cold 1 us ramp sample 13 | 4.0815 us | ss_cold 1 us ramp sample 14 | transistors, mismatch | met |
-| wake_time_mismatch | at most 20 us | 5.3622 us | ss_cold sample 13 | 4.5372 us | ss_cold sample 14 | transistors, mismatch | met |
+| reference_startup_mismatch | at most 20 us | 5.1071 us | ss_cold 1 us ramp sample 13 | 4.0815 us | ss_cold 1 us ramp sample 14 | transistors, mismatch | met |
+| wake_time_mismatch | at most 20 us | 5.3483 us | ss_cold sample 13 | 4.5372 us | ss_cold sample 14 | transistors, mismatch | met |
 | comparator_offset_cold | at most 12 mV | 2.949 mV | tt | 2.9857 mV | tt | transistors, mismatch | met |
 | comparator_offset_hot | at most 12 mV | 2.9936 mV | tt | 2.9844 mV | tt | transistors, mismatch | met |
 | comparator_offset_drift (stretch) | within 0.358 mV | 0.30156 mV | tt (mean plus 3 sigma) | -0.30233 mV | tt (mean less 3 sigma) | transistors, mismatch | met |
@@ -329,38 +332,40 @@ the sums hold instead, and one frame at the force pad inside a sensor
 reading, which moves a mean of 64 frames by about 3 LSB and is not caught
 (datasheet section 8).
 
-That `.ci/run` took 18 min 36 s of wall time on a machine of 8 cores and
-129 min 27 s of user and 2 min 21 s of system CPU time, against 117 min 51 s
-and 2 min 3 s at cbc3680 before the model's repairs and 199 min 40 s and
-2 min 6 s on a clean clone of 8887d01 before the changes of design notes
-14.4 to 14.10. A machine of two cores therefore needs about 66 minutes. The
-plan's budget for today's rows is 100 minutes, which the run misses by
-32 minutes (design note 14.11, signoff/pending). The minutes of each bench,
-summed over the run folders of its `signoff run signoff/sensor.toml` by
-scripts/bench_minutes.py, which `.ci/run` prints, are given below. Each is a
-run's wall time from its command line to its log's last write, which is close
-to its CPU time while no more runs go side by side than there are cores. The
-spec check took 928 s of wall time, the planted faults 90 s and `make
-convert` 73 s. model_trim grew by 9.9 minutes with the model's repairs: each
-run now makes six offset searches where it made three, and DAC weights and
-noise at two temperatures.
+That `.ci/run` took 27 min 50 s of wall time on a machine of 8 cores and
+187 min 12 s of user and 3 min 7 s of system CPU time, 190.3 minutes against
+the 200 that keep a machine of two cores within CI's 120 minutes. The same
+rows on schematics with the extracted comparator took 152.3 minutes at
+70a6ed1, and the first clean-clone run on the extracted core, at 573794f,
+206.1 minutes before the sensor's smallest couplings were left out (design
+note 15.14). The plan's 100 minutes for the rows before the model's repairs
+and the drawn core stay missed (signoff/pending). This machine's speed varied
+by about 15% between runs of alike code. The minutes of each bench, summed
+over the run folders of its `signoff run signoff/sensor.toml` by
+scripts/bench_minutes.py, which `.ci/run` prints, are given below beside those
+of the clean-clone run at 0f1ba29 (131.8 minutes of CPU) on schematics with
+the extracted comparator. Each is a run's wall time from its command line to its log's last
+write, which is close to its CPU time while no more runs go side by side than
+there are cores. The spec check took 1,319 s of wall time, the planted faults
+118 s, the six block configurations about 100 s and `make convert` 125 s.
+Magic's extraction takes 1.5 to 3.1 s of CPU a block.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| model_trim | 31 | 40.9 |
-| adc_testmode | 15 | 19.6 |
-| sensor_convert | 13 | 17.0 |
-| model_vbe | 3 | 9.0 |
-| wake_convert | 6 | 8.1 |
-| trim_range | 33 | 6.0 |
-| comp_offset | 30 | 5.5 |
-| wake | 33 | 4.9 |
-| ref_startup | 36 | 4.6 |
-| macro_power_down | 3 | 3.8 |
-| sar_flow | 1 | 2.2 |
-| supply_shift, ref_loop, sar_sim, comp_delay, comp_noise, sar_reset | 16 | 1.2 |
-| planted faults (their rows' benches) | 15 | 8.3 |
-| total | 235 | 131.1 |
+| Bench | Runs | Minutes, 0f1ba29 | Minutes, 0c98e38 |
+|---|---|---|---|
+| model_trim | 31 | 40.9 | 51.6 |
+| adc_testmode | 15 | 19.6 | 30.0 |
+| sensor_convert | 13 | 17.0 | 25.9 |
+| wake_convert | 6 | 8.1 | 14.8 |
+| model_vbe | 3 | 9.0 | 13.3 |
+| trim_range | 33 | 6.0 | 11.1 |
+| wake | 33 | 4.9 | 7.2 |
+| ref_startup | 36 | 4.6 | 6.2 |
+| comp_offset | 30 | 5.5 | 5.5 |
+| macro_power_down | 3 | 3.8 | 4.6 |
+| sar_flow | 1 | 2.2 | 2.4 |
+| supply_shift, ref_loop, sar_sim, comp_delay, comp_noise, sar_reset | 16 | 1.2 | 1.6 |
+| planted faults (their rows' benches) | 15 | 8.3 | 9.4 |
+| total | 235 | 131.1 | 183.4 |
 
 The crossings of process, supply and passives that the specification's ranges
 allow (slow and cold, fast and hot at 1.7 V, each process with the other
