@@ -863,7 +863,9 @@ their temperature dependence taken from 1.8 V, which saves about 15 minutes.
 The model's repairs took the second way (note 8.7). With them `.ci/run` took
 131.8 minutes of CPU on a clean clone at 0f1ba29, and model_trim 40.9 minutes
 against 31.0, so the first two items above came to about 12 minutes against
-the 29 estimated, and the end state to about 186 minutes.
+the 29 estimated, and the end state to about 186 minutes. With every block
+drawn and extracted, the clean-clone run at 0c98e38 took 190.3 minutes (note
+15.14), before the assembled macro of the plan's section 15.
 
 15 Drawn core
 =============

@@ -397,7 +397,7 @@ The commands are:
 |---|---|
 | `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c). It took 75 s of wall time in CI, with the two runs side by side |
 | `make check` | The test command: pytest on tests/, then `signoff run` on each configuration in signoff/ |
-| `make layout` | Draws every block of layout/ into build/layout/, a GDS and a LEF abstract each |
+| `make layout` | Draws every block of layout/ into build/layout/, a GDS and a LEF abstract each, and extracts the sensor's netlist without its couplings under 0.1 fF into build/extracted_reduced/ |
 | `make layout-png` | Renders each block's picture, doc/BLOCK_layout.png, from its GDS |
 | `make flow` | Takes the SAR control through the stock OpenROAD flow into build/flow and prints its slacks, routing violations, leakage and power with EN low and converting |
 | `make routed-netlist` | Runs the flow and copies its routed netlist into flow/sar_control_routed.v, which is committed for the power-down bench and which sar_flow compares with its own build |
