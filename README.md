@@ -395,7 +395,7 @@ The commands are:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c). It took 75 s of wall time in CI, with the two runs side by side |
+| `make convert` | Builds the cosimulation library, converts the sensor VBE once at typical and 27 C on transistors and mid-scale in test mode, then prints vbe_v, code, the converter offset (offset_lsb) and the temperature that trim/vbe_map.csv gives (temperature_c). It took 125 s of wall time in the CI run at 0c98e38, with the two runs side by side |
 | `make check` | The test command: pytest on tests/, then `signoff run` on each configuration in signoff/ |
 | `make layout` | Draws every block of layout/ into build/layout/, a GDS and a LEF abstract each, and extracts the sensor's netlist without its couplings under 0.1 fF into build/extracted_reduced/ |
 | `make layout-png` | Renders each block's picture, doc/BLOCK_layout.png, from its GDS |
