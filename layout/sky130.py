@@ -150,21 +150,6 @@ class Canvas:
             self.square("via3", x, y, 0.2)
             self.box("met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
-    def diff_contact(self, x, y1, y2):
-        """licon column over diffusion from y1 to y2, li over it, mcon and a
-        met1 strip; returns the met1 strip's (bottom, top)."""
-        licons = column(y1 + 0.06, y2 - 0.06, 0.17, 0.34)
-        li_low, li_high = licons[0] - 0.165, licons[-1] + 0.165
-        for yc in licons:
-            self.square("licon", x, yc, 0.17)
-        self.box("li", x - 0.085, li_low, x + 0.085, li_high)
-        mcons = column(li_low, li_high, 0.17, 0.36)
-        for yc in mcons:
-            self.square("mcon", x, yc, 0.17)
-        bottom, top = mcons[0] - 0.145, mcons[-1] + 0.145
-        self.box("met1", x - STRIP / 2, bottom, x + STRIP / 2, top)
-        return bottom, top
-
     def gate_contact(self, x, y, l):
         """Poly head with licon, npc, li and mcon at (x, y) for a gate of
         length l; the met1 above it is the caller's."""

@@ -11,7 +11,7 @@ Run from the project root: python3 scripts/gen_cap_dac.py
 import pathlib
 import sys
 
-from spice_lines import annotate, mos
+from spice_lines import mos
 
 BITS = 10
 
