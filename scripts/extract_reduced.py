@@ -90,6 +90,12 @@ def main():
     # which hold # and /, become plain ones.
     body = [re.sub(r"[#/]", "_", line) for line in lines
             if line.strip() and not line.startswith("*") and not line.lower().startswith(".end")]
+
+    # Magic lists the capacitors in a different order on every run, so they
+    # are sorted and renumbered to make the netlist, and the runs, repeatable.
+    devices = [line for line in body if line[:1] not in "Cc"]
+    capacitors = sorted(line.split()[1:] for line in body if line[:1] in "Cc")
+    body = devices + [f"C{index} {' '.join(fields)}" for index, fields in enumerate(capacitors)]
     nodes = {field for line in body if line[:1] in "XxCc" for field in line.split()[1:3]}
     missing = sorted(set(ports) - nodes)
     if missing:
